@@ -1,0 +1,40 @@
+# =============================================================================
+#  Makefile                     readout channel build, tests and sign-off
+# =============================================================================
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac idle noise sweep sine trim loop_main loop_nulling loop_autozero \
+           loop_stage2 loop_dacref startup
+PYTHON  ?= python3
+
+.PHONY: all test signoff pending check typical clean
+
+all: build/trim_sar.vvp
+
+build/trim_sar.vvp: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ rtl/trim_sar_cosim.sv rtl/trim_sar.sv
+
+test:
+	$(PYTHON) -m pytest tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: all test signoff pending
+
+# every bench once at the typical corner, figures printed
+typical: all
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/readout.toml $$bench --corner typical || exit 1; \
+	done
+
+clean:
+	rm -rf build

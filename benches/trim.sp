@@ -1,0 +1,126 @@
+trim: whole channel with the trim search in co-simulation
+* ============================================================================
+*  trim.sp                 trim search, residual pedestal and step gain
+* ============================================================================
+* The search starts at 0.5 ms and ends near 5.1 ms.  BLIND then returns to
+* the code-64 tap, OUT settles for ten periods and is averaged over five
+* (residual).  A 100 uV step at 6.2 ms gives the gain, averaged the same way.
+.include cells/readout.spice
+.include benches/fixture.inc
+
+* ----------------------------------------------------------------------------
+*  Sources
+* ----------------------------------------------------------------------------
+Vdd     vdd_source  0 {vdd}
+Rdd     vdd_source  vdd 1
+Vddd    vddd_source 0 {vddd}
+Rddd    vddd_source vddd 1
+Xref    vmid vref 0 bench_references
+Xclk    nclk 0 nulling_clock
+
+Vinput  vin 0 pwl(0 {pedestal_mv*1m} 6200u {pedestal_mv*1m}
++                 6201u {pedestal_mv*1m + 100u})
+Xact    act_string 0 detector_string
+Ein     act act_string vin 0 1
+Xblind  blind 0 detector_string
+
+* reset until 100 us, TRIM pulse at 500 us, no load
+Vrst    rst_n  0 pwl(0 0 100u 0 100.005u {vddd})
+Vtrim   trim   0 pwl(0 0 500u 0 500.005u {vddd} 700u {vddd} 700.005u 0)
+Vload   load   0 0
+Vcode   code_in 0 0
+
+* ----------------------------------------------------------------------------
+*  Trim search logic
+* ----------------------------------------------------------------------------
+* A wrong image name only warns and leaves every output at 0, so the deck
+* gives no figure unless DONE is seen high.
+.model trim_sar_logic  d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_sar.vvp"]
+.model trim_sar_in     adc_bridge in_low={vddd/2} in_high={vddd/2}
+.model trim_sar_out    dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
++                      t_rise=0.5n t_fall=0.5n
+
+Ain   [nclk rst_n trim cmp load code_in code_in code_in code_in code_in code_in code_in]
++     [d_clk d_rst_n d_start d_cmp d_load d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0]
++     trim_sar_in
+Asar  [d_clk d_rst_n d_start d_cmp d_load d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0]
++     [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cmp_en d_strobe
++      d_search d_busy d_done] trim_sar_logic
+Aout  [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cmp_en d_strobe
++      d_search d_busy d_done]
++     [o_code6 o_code5 o_code4 o_code3 o_code2 o_code1 o_code0 o_cmp_en o_strobe
++      o_search o_busy o_done] trim_sar_out
+
+* standard-cell output resistance
+Rcode6  o_code6  code6  1k
+Rcode5  o_code5  code5  1k
+Rcode4  o_code4  code4  1k
+Rcode3  o_code3  code3  1k
+Rcode2  o_code2  code2  1k
+Rcode1  o_code1  code1  1k
+Rcode0  o_code0  code0  1k
+Rcmpen  o_cmp_en cmp_en 1k
+Rstrobe o_strobe strobe 1k
+Rsearch o_search search 1k
+Rbusy   o_busy   busy   1k
+Rdone   o_done   done   1k
+Cbusy   busy     0      5f
+Cdone   done     0      5f
+
+* ----------------------------------------------------------------------------
+*  Channel and load
+* ----------------------------------------------------------------------------
+Xchan vdd vddd 0 act blind out vmid vref nclk code0 code1 code2 code3 code4
++     code5 code6 search cmp_en strobe cmp azp azn auxp auxn readout
+Xload out vmid nclk 0 sampling_load
+.ic v(auxp)=1.0 v(auxn)=1.0
+.nodeset v(xchan.out1)={vcm} v(xchan.fb)={vcm} v(xchan.tap)={vcm} v(xchan.xnull.nout)=1.0
++ v(xchan.vaux)=1.0 v(out)={vdd/2}
+
+.save v(out) v(vmid) v(done) v(search) v(code0) v(code1) v(code2) v(code3)
++     v(code4) v(code5) v(code6)
+
+* KLU factors this netlist about four times faster than the default solver.
+.option klu
+
+.control
+tran 0.1u 7250u 0 0.5u
+let stop_time = time[length(time)-1]
+if stop_time < 7249u
+  echo "transient stopped early"
+  quit 1
+end
+
+let half_vddd = v(vddd)[0]/2
+meas tran done_time when v(done)=$&half_vddd rise=1
+if done_time > 5750u
+  echo "search ended too late for the residual window"
+  quit 1
+end
+
+meas tran before     avg v(out)  from=5850u to=6200u
+meas tran vmid_1     avg v(vmid) from=5850u to=6200u
+meas tran after      avg v(out)  from=6900u to=7250u
+meas tran vmid_2     avg v(vmid) from=6900u to=7250u
+meas tran bit0 find v(code0) at=6000u
+meas tran bit1 find v(code1) at=6000u
+meas tran bit2 find v(code2) at=6000u
+meas tran bit3 find v(code3) at=6000u
+meas tran bit4 find v(code4) at=6000u
+meas tran bit5 find v(code5) at=6000u
+meas tran bit6 find v(code6) at=6000u
+
+* gt, because > would redirect the output of a control line
+let code = (bit0 gt half_vddd) + 2*(bit1 gt half_vddd) + 4*(bit2 gt half_vddd)
+let code = code + 8*(bit3 gt half_vddd) + 16*(bit4 gt half_vddd) + 32*(bit5 gt half_vddd)
+let code = code + 64*(bit6 gt half_vddd)
+let gain = ((after - vmid_2) - (before - vmid_1))/100u
+let gain_db = 20*log10(gain)
+let residual = (before - vmid_1)/gain*1e3
+let search_ms = (done_time - 500u)*1e3
+echo "residual_mv = $&residual"
+echo "gain_db = $&gain_db"
+echo "code = $&code"
+echo "search_ms = $&search_ms"
+.endc
+.end

@@ -1,0 +1,95 @@
+* ==========================================================================
+*  nulling_amp.spice       CTAZ nulling amplifier with hold switches
+* ==========================================================================
+* Wire loads are estimated at 0.1 fF per um of route, from the floorplan
+* distance given beside each capacitor.
+
+* --------------------------------------------------------------------------
+*  Core amplifier
+* --------------------------------------------------------------------------
+* The folded currents are mirrored 16:1 into a cascoded output, so the
+* transconductance seen by a hold capacitor is gm/16 while the input pair keeps
+* the full gm for noise.
+.subckt nulling_core vdd vss inp inn auxp auxn out ib
+
+* bias
+XNREF   ib     ib     vss    vss    sg13_hv_nmos w=4u   l=20u as=2p    ad=2p    ps=9u    pd=9u                   ; long for low 1/f
+XNPB    pbias  ib     vss    vss    sg13_hv_nmos w=4u   l=20u as=2p    ad=2p    ps=9u    pd=9u                   ; matches XNREF, 1 uA
+XPREF   pbias  pbias  vdd    vdd    sg13_hv_pmos w=8u   l=4u  as=4p    ad=4p    ps=17u   pd=17u                  ; 1 uA pmos reference
+XPCB    casn   pbias  vdd    vdd    sg13_hv_pmos w=4u   l=4u  as=2p    ad=2p    ps=9u    pd=9u                   ; 0.5 uA into casn
+XNCB    casn   casn   vss    vss    sg13_hv_nmos w=1u   l=16u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; narrow and long, lifts casn
+XNPCB   casp   ib     vss    vss    sg13_hv_nmos w=2u   l=20u as=1p    ad=1p    ps=5u    pd=5u                   ; 0.5 uA into casp
+XPPCB   casp   casp   vdd    vdd    sg13_hv_pmos w=1u   l=40u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; long, drops casp for headroom
+
+* main pair, 2 uA tail in weak inversion
+XPTAIL  tail   pbias  vdd    vdd    sg13_hv_pmos w=16u  l=4u  as=8p    ad=8p    ps=33u   pd=33u                  ; 2 uA, 2x XPREF
+XPIN1   folda  inn    tail   tail   sg13_hv_pmos w=80u  l=4u  as=40p   ad=40p   ps=161u  pd=161u                 ; weak inversion, area for 1/f
+XPIN2   foldb  inp    tail   tail   sg13_hv_pmos w=80u  l=4u  as=40p   ad=40p   ps=161u  pd=161u                 ; weak inversion, area for 1/f
+
+* aux pair, gm 1/50 of the main pair
+XPATAIL atail  pbias  vdd    vdd    sg13_hv_pmos w=1u   l=4u  as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; 0.13 uA
+XPAUX1  folda  auxn   atail  atail  sg13_hv_pmos w=1u   l=40u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; W/L 1/40 sets alpha 50
+XPAUX2  foldb  auxp   atail  atail  sg13_hv_pmos w=1u   l=40u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; W/L 1/40 sets alpha 50
+
+* folded cascode into pmos diodes
+XNSNK1  folda  ib     vss    vss    sg13_hv_nmos w=14.8u l=40u as=7.4p ad=7.4p  ps=31u   pd=31u                  ; 1.85 uA, area for 1/f
+XNSNK2  foldb  ib     vss    vss    sg13_hv_nmos w=14.8u l=40u as=7.4p ad=7.4p  ps=31u   pd=31u                  ; 1.85 uA, area for 1/f
+XNCAS1  diodea casn   folda  vss    sg13_hv_nmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; low vgs
+XNCAS2  diodeb casn   foldb  vss    sg13_hv_nmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; low vgs
+XPDIA   diodea diodea vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; 16x output, strong inversion
+XPDIB   diodeb diodeb vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; 16x output, strong inversion
+
+* 16:1 output mirrors, long devices for low noise, cascoded for gain
+XPMA    mira   diodea vdd    vdd    sg13_hv_pmos w=1u   l=88u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; 1/16 of XPDIA, area for 1/f
+XNMA    mira   mira   vss    vss    sg13_hv_nmos w=1u   l=120u as=0.5p ad=0.5p  ps=3u    pd=3u                   ; long, low noise current
+XNMO    nout   mira   vss    vss    sg13_hv_nmos w=1u   l=120u as=0.5p ad=0.5p  ps=3u    pd=3u                   ; matches XNMA
+XNMOC   out    casn   nout   vss    sg13_hv_nmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; output cascode
+XPMO    pout   diodeb vdd    vdd    sg13_hv_pmos w=1u   l=88u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; 1/16 of XPDIB, area for 1/f
+XPMOC   out    casp   pout   vdd    sg13_hv_pmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; output cascode
+
+.ends nulling_core
+
+* --------------------------------------------------------------------------
+*  Hold switch
+* --------------------------------------------------------------------------
+* Half-size dummies on the capacitor side take back the channel charge.
+.subckt hold_switch a b on onb vdd vss
+XNSW    a      on     b      vss    sg13_hv_nmos w=1u   l=0.45u as=0.5p  ad=0.5p  ps=3u    pd=3u                 ; small, low charge
+XPSW    a      onb    b      vdd    sg13_hv_pmos w=1u   l=0.4u  as=0.5p  ad=0.5p  ps=3u    pd=3u                 ; small, low charge
+XNDUM   b      onb    b      vss    sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u    pd=2u                 ; half of XNSW
+XPDUM   b      on     b      vdd    sg13_hv_pmos w=0.5u l=0.4u  as=0.25p ad=0.25p ps=2u    pd=2u                 ; half of XPSW
+.ends hold_switch
+
+* --------------------------------------------------------------------------
+*  Nulling amplifier
+* --------------------------------------------------------------------------
+.subckt nulling_amp vdd vss inp inn auxp auxn azp azn phi1 phi1b phi2 phi2b vaux ib
+
+* input selection
+XSINP   inp    sense  phi2   phi2b  vdd    vss    hold_switch
+XSINN   inn    sense  phi1   phi1b  vdd    vss    hold_switch
+
+XCORE   vdd    vss    sense  inn    azp    azn    nout   ib     nulling_core
+
+* own autozero, phi1
+XSAZN   nout   azn    phi1   phi1b  vdd    vss    hold_switch
+XSAZP   vaux   azp    phi1   phi1b  vdd    vss    hold_switch
+
+* nulling of the main amplifier, phi2
+XSAUXP  nout   auxp   phi2   phi2b  vdd    vss    hold_switch
+XSAUXN  vaux   auxn   phi2   phi2b  vdd    vss    hold_switch
+
+* hold capacitors, 2.5 pF each
+XCAUXP  auxp   vss    cap_cmim w=41u l=41u                                                                       ; 2.5 pF
+XCAUXN  auxn   vss    cap_cmim w=41u l=41u                                                                       ; 2.5 pF
+XCAZP   azp    vss    cap_cmim w=41u l=41u                                                                       ; 2.5 pF
+XCAZN   azn    vss    cap_cmim w=41u l=41u                                                                       ; 2.5 pF
+
+* wire loads
+Cw_nout     nout     vss 20f  $ 200 um, core output to the four hold switches
+Cw_sense    sense    vss 10f  $ 100 um, input switches to the core
+Cw_auxp     auxp     vss 30f  $ 300 um, hold to the main aux gate
+Cw_auxn     auxn     vss 30f  $ 300 um, hold to the main aux gate
+Cw_azp      azp      vss 5f   $ 50 um, hold to the own aux gate
+Cw_azn      azn      vss 5f   $ 50 um, hold to the own aux gate
+.ends nulling_amp

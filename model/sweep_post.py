@@ -1,0 +1,84 @@
+# ============================================================================
+#  sweep_post.py           gain deviation from the output staircase
+# ============================================================================
+"""Average OUT on each input plateau and compare chord gains with midscale."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waveform import WaveformError, check_time_axis, read_table
+
+CLOCK_PERIOD = 70e-6
+AVERAGED_PERIODS = 5
+LEVEL_RESOLUTION = 1e-6       # input levels closer than this are one plateau
+
+
+def plateaus(time, level):
+    """(level, start, stop) for each run of a constant input level."""
+    edges = np.flatnonzero(np.abs(np.diff(level)) > LEVEL_RESOLUTION) + 1
+    starts = np.concatenate([[0], edges])
+    stops = np.concatenate([edges, [len(level)]])
+    runs = []
+    for first, last in zip(starts, stops):
+        if last - first < 2:
+            continue
+        runs.append((float(np.median(level[first:last])), time[first], time[last - 1]))
+    return runs
+
+
+def plateau_average(time, values, stop):
+    """Average over the last whole clock periods that end at ``stop``."""
+    start = stop - AVERAGED_PERIODS * CLOCK_PERIOD
+    if start < time[0]:
+        raise WaveformError("plateau shorter than the averaging window")
+    grid = start + (stop - start) * (np.arange(20000) + 0.5) / 20000
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def deviation_pct(levels, outputs):
+    """Largest chord-gain deviation from the gain about midscale, in percent."""
+    levels = np.asarray(levels, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if len(levels) < 3 or len(levels) != len(outputs):
+        raise WaveformError("at least three levels are needed")
+    order = np.argsort(levels)
+    levels, outputs = levels[order], outputs[order]
+    middle = int(np.argmin(np.abs(levels)))
+    if middle == 0 or middle == len(levels) - 1:
+        raise WaveformError("midscale level must have a level on each side")
+
+    reference = (outputs[middle + 1] - outputs[middle - 1]) / (levels[middle + 1] - levels[middle - 1])
+    worst = 0.0
+    for index in range(len(levels)):
+        if index == middle:
+            continue
+        chord = (outputs[index] - outputs[middle]) / (levels[index] - levels[middle])
+        worst = max(worst, abs(chord / reference - 1.0))
+    return 100.0 * worst, reference
+
+
+def main(folder):
+    table = read_table(Path(folder) / "sweep.txt", ["time", "v(out)", "v(vmid)", "v(vin)"])
+    time, output = check_time_axis(table["time"], table["v(out)"] - table["v(vmid)"])
+    runs = plateaus(time, table["v(vin)"])
+    if len(runs) < 3:
+        raise WaveformError(f"{len(runs)} input plateaus found, the staircase has seven")
+    levels = [level for level, _, _ in runs]
+    outputs = [plateau_average(time, output, stop) for _, _, stop in runs]
+    deviation, gain = deviation_pct(levels, outputs)
+    print(f"deviation_pct = {deviation:.4f}")
+    print(f"midscale_gain_db = {20 * math.log10(abs(gain)):.4f}")
+    for level, value in zip(levels, outputs):
+        print(f"level {level * 1e6:+9.2f} uV  out {value:+.5f} V")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except WaveformError as error:
+        print(f"sweep_post: {error}", file=sys.stderr)
+        sys.exit(1)
