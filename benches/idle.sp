@@ -32,8 +32,6 @@ Xload out vmid nclk 0 sampling_load
 .save v(out) v(vmid) v(azp) v(azn) v(xchan.auxp) v(xchan.auxn) v(xchan.vaux)
 +     i(vdd) i(vddd)
 
-* KLU factors this netlist about four times faster than the default solver.
-.option klu
 
 .control
 tran 0.1u 1470u 0 0.5u

@@ -34,7 +34,8 @@ Xload out vmid nclk 0 sampling_load
 
 .save v(out)
 
-* KLU factors this netlist about four times faster than the default solver.
+* KLU factors this netlist about four times faster than the default solver,
+* which keeps this long transient inside the CI budget.
 .option klu
 
 .control

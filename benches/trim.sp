@@ -80,8 +80,11 @@ Xload out vmid nclk 0 sampling_load
 .save v(out) v(vmid) v(done) v(search) v(code0) v(code1) v(code2) v(code3)
 +     v(code4) v(code5) v(code6)
 
-* KLU factors this netlist about four times faster than the default solver.
-.option klu
+* With the co-simulation bridges ngspice cuts trtol to 1 for the whole
+* circuit, which multiplies the time points; xtrtol restores the default.
+* KLU stalls at the first time step with d_cosim, so the default solver
+* stays.
+.option xtrtol=7
 
 .control
 tran 0.1u 7250u 0 0.5u

@@ -1,0 +1,173 @@
+=========================================
+Diode-detector readout macro, datasheet
+=========================================
+
+1. Description
+==============
+
+The readout is a hard macro on IHP SG13G2 for an uncooled thermal-imaging
+sensor. It amplifies the difference between the sink ends of an active and a
+blind string of six forward-biased detector diodes. Six diodes at
+-1.32 mV/K give 7.92 mV/K, so a 0.1 K rise is 0.792 mV at the input. The
+pedestal between the two strings is many times larger and is cancelled by a
+7-bit resistor-string DAC in series with the blind input, whose code a
+successive-approximation search finds with the shutter closed.
+
+The first stage is a continuous-time auto-zero amplifier after the design of
+*Uncooled diode infrared detector and design of its readout interface
+circuit* (Infrared and Laser Engineering, vol. 42, no. 7), section 1.2 and
+section 2.2.1. A main amplifier carries the signal, and a nulling amplifier
+senses its inputs in phase phi2 and drives the main amplifier's auxiliary
+input through 2.5 pF hold capacitors. In phi1 the nulling amplifier nulls its
+own offset on its own auxiliary input. Both auxiliary pairs have 1/50 of their
+main pair's transconductance (alpha = 50). The second stage has a gain of 20,
+a first-order low-pass near 2 kHz, and drives the next stage's sampling load
+about VMID.
+
+The output is OUT = VMID + (R4/R3)(1 + R2/R1)(ACT - TAP) = VMID + 2020 (ACT -
+TAP), where TAP is the DAC output. Code 64 is an exact zero.
+
+2. Pins
+=======
+
+The macro pins are listed in the following table. Digital pins are 1.2 V
+CMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ACT, BLIND
+     - input
+     - sink ends of the active and blind strings, 0.8 to 1.6 V
+   * - OUT
+     - output
+     - VMID + 2020 (ACT - TAP), into the next stage's sampling load
+   * - VMID
+     - input
+     - next stage's midscale, VDD/2
+   * - VREF
+     - input
+     - 1.2 V reference for the DAC step
+   * - NCLK
+     - input
+     - 14.28 kHz nulling and search clock
+   * - RST_N
+     - input
+     - asynchronous reset of the search logic, active low
+   * - TRIM
+     - input
+     - a rising edge starts one search
+   * - LOAD, CODE_IN[6:0]
+     - input
+     - a rising edge of LOAD copies CODE_IN into the DAC code
+   * - CODE[6:0], DONE
+     - output
+     - DAC code and end of search
+   * - VDD, VDDD, VSS
+     - supply
+     - 3.0 to 3.6 V, 1.08 to 1.32 V, ground
+
+The hold nodes AZP, AZN, AUXP and AUXN are ports of the analog top level so
+that testbenches can set their operating point. They are left open in the
+macro.
+
+3. Blocks
+=========
+
+The blocks are one SPICE file each under cells/, and are listed below with
+the supply current measured in their own testbenches at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Content
+     - Current
+   * - bias
+     - weak-inversion beta multiplier on rppd with start-up, five 1 uA
+       outputs, vaux = 1.0 V
+     - 6.6 uA (startup, typical)
+   * - main_amp
+     - PMOS-input folded cascode, aux pair, Miller output stage
+     - 11.8 uA
+   * - nulling_amp
+     - PMOS-input folded cascode with 16:1 output mirrors, own aux pair,
+       CMOS hold switches, four 2.5 pF holds
+     - 5.9 uA
+   * - clock_phases
+     - level shifter, non-overlapping phases with 61 to 149 ns gaps
+     - 0.15 uA
+   * - second_stage
+     - two-stage Miller amplifier, class-AB output, R3 = 500 k, R4 = 10 M,
+       C4 = 8 pF and the matched reference divider
+     - 10.4 uA
+   * - pedestal_dac
+     - 128 rhigh units of 3 k at 4 um, 0.1 uA string from a VREF loop,
+       NMOS switch tree, half-step attach, level shifters
+     - 1.4 uA
+   * - trim_comparator
+     - preamplifier, StrongARM latch, SR latch, level shifters; bias off
+       while en is low
+     - 1.0 uA enabled, under 1 nA idle
+   * - trim_sar
+     - SystemVerilog search logic on VDDD
+     - logic supply
+
+The block currents other than bias come from the blocks' own first-cut
+testbenches with an ideal 1 uA bias input, and are not sign-off figures.
+
+4. Electrical characteristics
+=============================
+
+The figures below are from the schematic with estimated wire loads. They come
+from `signoff sim signoff/readout.toml BENCH --corner CORNER` runs of this
+revision, named in the last column, and from the CI run recorded in the
+README. The corners are typical (tt, 3.3 V, 27 C, common mode 1.2 V), slow
+(ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C, 0.8 V).
+
+DATASHEET_TABLE
+
+5. Noise estimate
+=================
+
+ngspice has no periodic noise analysis, so the noise figure is a .noise
+estimate in the frozen amplify phase (phi2), with AZP and AZN held at their
+phi1 values through noiseless resistors. The nulling amplifier's own noise is
+also sampled onto AZN in each phi1 and held through phi2. Its phi1 loop has a
+noise bandwidth below half the clock frequency, so the held sample adds at
+most its own continuous density once more. The estimate applies that bound,
+a folding factor of sqrt(2), to the whole spectrum, which overstates the
+contribution of R1 and of the main amplifier. The frozen analysis also keeps
+the nulling amplifier's flicker noise, which the phi1 auto-zero removes in
+operation, so the estimate is conservative twice over. The average is the
+integrated input noise from 1 Hz to 1 kHz divided by the square root of the
+bandwidth.
+
+6. Trim search
+==============
+
+TRIM is synchronised to NCLK, and one rising edge runs one search. The search
+drives SEARCH high, which attaches BLIND half a unit above the code-64 tap, so
+that every trial sits half a step low and the search rounds instead of
+truncating. Each bit holds its trial code for eight NCLK periods, then the
+comparator is strobed on an NCLK edge, and the bit is kept when OUT is above
+VMID. A search takes about 66 NCLK periods (4.6 ms). SEARCH then returns low,
+and the residual pedestal is at most half a step (0.15 mV) plus the
+comparator offset over the gain. DONE and CODE hold until the next rising
+edge of TRIM, a rising edge of LOAD, or a reset. Reset gives code 64. A code
+stored elsewhere on the chip is restored through CODE_IN and LOAD.
+
+7. Verification status
+======================
+
+The benches, their analyses and the figures that they print are listed in
+the architecture of the channel and in signoff/readout.toml. Every row that is
+not met yet, and every part of the specification not built yet, is listed in
+signoff/pending with its reason. Not built yet are the Python model, the
+self-checking logic bench and reset test, the OpenROAD flow of trim_sar, the
+Magic layout of nulling_amp with its extracted runs, the four planted faults,
+the production trim procedure and the runs at the crossings of the
+specification's ranges.
