@@ -9,7 +9,10 @@ PYTHON  ?= python3
 
 .PHONY: all test signoff pending check typical clean
 
-all: build/trim_sar.vvp
+all: build/trim_sar.vvp cells/pedestal_dac.spice
+
+cells/pedestal_dac.spice: cells/make_pedestal_dac.py
+	$(PYTHON) cells/make_pedestal_dac.py $@
 
 build/trim_sar.vvp: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	mkdir -p build

@@ -29,18 +29,19 @@ Xchan vdd vddd 0 act blind out vmid vref nclk c0 c1 c2 c3 c4 c5 c6
 +     search cmp_en strobe cmp azp azn auxp auxn readout
 Xload out vmid nclk 0 sampling_load
 
-.ic v(auxp)=1.0 v(auxn)=1.0
+.ic v(auxp)=1.0 v(auxn)=1.0 v(azp)=1.0 v(azn)=1.0
 .nodeset v(xchan.out1)={vcm} v(xchan.fb)={vcm} v(xchan.tap)={vcm} v(xchan.xnull.nout)=1.0
 + v(xchan.vaux)=1.0 v(out)={vdd/2}
 
 .control
-* phi1 operating point from a one-step transient, whose initial solution
-* holds the main amplifier's aux nodes at their .ic values.  AZP and AZN are
+* phi1 state from a 1.5 ms transient with the clock stopped in phi1.  Its
+* initial solution holds the four hold nodes at their .ic values, which .op
+* alone cannot find, and the nulling loop then settles.  AZP and AZN are
 * then held and the phases switched to phi2.
-tran 0.1u 1u
-meas tran azp_level find v(azp) at=1u
-meas tran azn_level find v(azn) at=1u
-meas tran clock_high find v(vddd) at=1u
+tran 10u 1.5m
+meas tran azp_level find v(azp) at=1.5m
+meas tran azn_level find v(azn) at=1.5m
+meas tran clock_high find v(vddd) at=1.5m
 alter v.xholds.vazp dc = $&azp_level
 alter v.xholds.vazn dc = $&azn_level
 alter vclk dc = $&clock_high

@@ -29,7 +29,7 @@ Xload out vmid nclk 0 sampling_load
 .nodeset v(xchan.out1)={vcm} v(xchan.fb)={vcm} v(xchan.tap)={vcm} v(xchan.xnull.nout)=1.0
 + v(xchan.vaux)=1.0 v(out)={vdd/2}
 
-.save v(out) v(vmid) v(azp) v(azn) v(xchan.auxp) v(xchan.auxn) v(xchan.vaux)
+.save v(out) v(vmid) v(azp) v(azn) v(auxp) v(auxn) v(xchan.vaux)
 +     i(vdd) i(vddd)
 
 
@@ -41,8 +41,8 @@ meas tran idd_avg   avg i(vdd)  from=1120u to=1470u
 meas tran iddd_avg  avg i(vddd) from=1120u to=1470u
 meas tran azp_end   find v(azp) at=1470u
 meas tran azn_end   find v(azn) at=1470u
-meas tran auxp_end  find v(xchan.auxp) at=1470u
-meas tran auxn_end  find v(xchan.auxn) at=1470u
+meas tran auxp_end  find v(auxp) at=1470u
+meas tran auxn_end  find v(auxn) at=1470u
 meas tran vaux_end  find v(xchan.vaux) at=1470u
 let stop_time = time[length(time)-1]
 if stop_time < 1469.9u

@@ -22,7 +22,7 @@ def sine_cases():
     time = np.linspace(0.0, 12e-3, 2401)
     out = 1.65 + 0.201 * np.sin(2 * math.pi * 100.0 * time)
     table(CASES / "sine_good.txt", ["time", "v(out)"], [time, out])
-    (CASES / "sine_empty.txt").write_text("")
+    (CASES / "sine_empty.txt").write_text(HEADER)
     lines = (CASES / "sine_good.txt").read_text().splitlines()
     lines[300] = "1.2e-3 garbage"
     (CASES / "sine_garbled.txt").write_text("\n".join(lines) + "\n")
