@@ -128,7 +128,53 @@ revision, named in the last column, and from the CI run recorded in the
 README. The corners are typical (tt, 3.3 V, 27 C, common mode 1.2 V), slow
 (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C, 0.8 V).
 
-DATASHEET_TABLE
+The characteristics are listed in the following table. "CI" is the CI run
+of commit adb57cc and "sim" a single `signoff sim` run of the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Value
+     - Corner and run
+   * - Closed-loop gain at 100 Hz
+     - 64.8 to 66.8 dB
+     - 66.04 dB, 66.01 dB
+     - typical, fast (CI ac)
+   * - First-stage peaking to 20 kHz
+     - none
+     - 0.38 dB, -3 dB near 6 kHz
+     - typical (sim ac)
+   * - Input-referred offset before trim
+     - +-200 uV
+     - -7.2 uV, -6.5 uV
+     - typical (sim idle, KLU), fast (CI idle)
+   * - Supply current at 3.3 V, 27 C
+     - 50 uA
+     - 35.7 uA
+     - typical (sim idle, KLU)
+   * - Average input noise, 1 Hz to 1 kHz
+     - 450 nV/rtHz
+     - 298.6 nV/rtHz
+     - typical (CI noise, .noise estimate)
+   * - Phase margins (first stage, nulling, autozero, second stage,
+       DAC reference)
+     - 45 deg
+     - 76.0 deg or more where measured
+     - typical, slow, fast (CI loop benches); first stage not at fast
+   * - Bias start-up after the supply ramp
+     - 100 us
+     - 1.7 to 2.5 us
+     - all corners (CI startup)
+   * - DAC step
+     - none
+     - 0.300 to 0.301 mV
+     - all corners (DAC testbench of the block)
+
+The gain deviation, the residual pedestal, the trimmed gain and the sine
+amplitude have no value yet, because their transients do not finish (section
+7).
 
 5. Noise estimate
 =================
@@ -162,6 +208,13 @@ stored elsewhere on the chip is restored through CODE_IN and LOAD.
 
 7. Verification status
 ======================
+
+The whole-channel transients are the open problem of the first cut. The
+channel takes about 16 ms of CPU for each Newton iteration, and the idle,
+sweep, sine and mismatch runs stop with "timestep too small" at NCLK edges in
+some corners and samples, with either solver. The trim run with the
+co-simulated search needs about 2 hours of CPU and is stopped by its time
+limit.
 
 The benches, their analyses and the figures that they print are listed in
 the architecture of the channel and in signoff/readout.toml. Every row that is
