@@ -5,11 +5,11 @@ Readout channel design review
 1. Scope
 ========
 
-The plan of the channel was reviewed before design work against the
-specification, by reviewers who had no part in the plan. Each finding below
-was shown with a failing case and fixed in the plan before the first cut. A
-second review of the plan raised the cases D1 to D3, which were taken into
-the first cut where the part exists. The last column names the bench, row or
+The plan of the channel was reviewed against the specification before design
+work, independently of its drafting. Each finding below came with a failing
+case and was fixed in the plan before the first cut. A second review of the
+plan raised the cases D1 to D3, which were taken into the first cut where the
+part exists. The last column names the bench, row or
 run that covers the case. Where that part is not built yet, the case is held
 on the pending list (signoff/pending) until it is.
 
