@@ -9,10 +9,13 @@ PYTHON  ?= python3
 
 .PHONY: all test signoff pending check typical clean
 
-all: build/trim_sar.vvp cells/pedestal_dac.spice
+all: build/trim_sar.vvp cells/pedestal_dac.spice benches/nulling_clock.inc
 
 cells/pedestal_dac.spice: cells/make_pedestal_dac.py
 	$(PYTHON) cells/make_pedestal_dac.py $@
+
+benches/nulling_clock.inc: benches/make_clock.py
+	$(PYTHON) benches/make_clock.py $@
 
 build/trim_sar.vvp: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	mkdir -p build

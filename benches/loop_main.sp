@@ -4,6 +4,7 @@ loop_main: phase margin of the first-stage feedback loop, frozen phi2
 * ============================================================================
 .include cells/readout.spice
 .include benches/fixture.inc
+.include benches/loop_fixture.inc
 
 * ----------------------------------------------------------------------------
 *  Sources

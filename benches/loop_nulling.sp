@@ -4,6 +4,7 @@ loop_nulling: phase margin of the nulling loop in phi2
 * ============================================================================
 .include cells/readout.spice
 .include benches/fixture.inc
+.include benches/loop_fixture.inc
 
 * ----------------------------------------------------------------------------
 *  Sources

@@ -12,6 +12,7 @@ noise: average input noise 1 Hz to 1 kHz, frozen phi2, with folding factor
 * which are not sampled, are scaled too.
 .include cells/readout.spice
 .include benches/fixture.inc
+.include benches/loop_fixture.inc
 
 * ----------------------------------------------------------------------------
 *  Sources
@@ -28,12 +29,13 @@ Xholds  azp azn auxp auxn 0 frozen_holds
 Xact    act_string 0 detector_string
 Vin     act act_string dc 0 ac 1
 Xblind  blind 0 detector_string
-Xcode   vddd 0 c0 c1 c2 c3 c4 c5 c6 search cmp_en strobe code_64
+Xcode   vddd 0 c0 c1 c2 c3 c4 c5 c6 search cmp_en strobe null freeze code_64
+Xrst    rst_n 0 power_on_reset
 
 * ----------------------------------------------------------------------------
 *  Channel and load
 * ----------------------------------------------------------------------------
-Xchan vdd vddd 0 act blind out vmid vref nclk c0 c1 c2 c3 c4 c5 c6
+Xchan vdd vddd 0 act blind out vmid vref nclk rst_n null freeze c0 c1 c2 c3 c4 c5 c6
 +     search cmp_en strobe cmp azp azn auxp auxn readout
 Xload out vmid nclk 0 sampling_load
 

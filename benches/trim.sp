@@ -2,31 +2,33 @@ trim: whole channel with the trim search in co-simulation
 * ============================================================================
 *  trim.sp                 trim search, residual pedestal and step gain
 * ============================================================================
-* The search starts at 0.5 ms and ends near 5.1 ms.  BLIND then returns to
-* the code-64 tap, OUT settles for ten periods and is averaged over five
-* (residual).  A 100 uV step at 6.2 ms gives the gain, averaged the same way.
+* RST_N is released at 200 us with TRIM already high, so the search starts
+* two periods later with eight periods of null.  The search ends near
+* 5.36 ms.  OUT then settles for six periods and is averaged over three
+* (residual), and a 100 uV step on the pedestal gives the gain, averaged the
+* same way.
 .include cells/readout.spice
 .include benches/fixture.inc
 
 * ----------------------------------------------------------------------------
 *  Sources
 * ----------------------------------------------------------------------------
-Vdd     vdd_source  0 {vdd}
+Vdd     vdd_source  0 dc {vdd} pwl(0 0 10u {vdd})
 Rdd     vdd_source  vdd 1
-Vddd    vddd_source 0 {vddd}
+Vddd    vddd_source 0 dc {vddd} pwl(0 0 10u {vddd})
 Rddd    vddd_source vddd 1
-Xref    vmid vref 0 bench_references
+Xref    vmid vref 0 bench_references powerup=1
 Xclk    nclk 0 nulling_clock
 
-Vinput  vin 0 pwl(0 {pedestal_mv*1m} 6200u {pedestal_mv*1m}
-+                 6201u {pedestal_mv*1m + 100u})
-Xact    act_string 0 detector_string
+Vinput  vin 0 pwl(0 {pedestal_mv*1m} 6020u {pedestal_mv*1m}
++                 6021u {pedestal_mv*1m + 100u})
+Xact    act_string 0 detector_string powerup=1
 Ein     act act_string vin 0 1
-Xblind  blind 0 detector_string
+Xblind  blind 0 detector_string powerup=1
 
-* reset until 100 us, TRIM pulse at 500 us, no load
-Vrst    rst_n  0 pwl(0 0 100u 0 100.005u {vddd})
-Vtrim   trim   0 pwl(0 0 500u 0 500.005u {vddd} 700u {vddd} 700.005u 0)
+* TRIM high before the reset ends, no load
+Vrst    rst_n  0 pwl(0 0 200u 0 200.005u {vddd})
+Vtrim   trim   0 pwl(0 0 150u 0 150.005u {vddd})
 Vload   load   0 0
 Vcode   code_in 0 0
 
@@ -34,8 +36,11 @@ Vcode   code_in 0 0
 *  Trim search logic
 * ----------------------------------------------------------------------------
 * A wrong image name only warns and leaves every output at 0, so the deck
-* gives no figure unless DONE is seen high.
+* gives no figure unless DONE is seen high.  The 5 ns output delay keeps the
+* first co-simulation event off the first time step, where KLU otherwise
+* stalls at steps of 1e-13 s.
 .model trim_sar_logic  d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_sar.vvp"]
++                      delay=5n
 .model trim_sar_in     adc_bridge in_low={vddd/2} in_high={vddd/2}
 .model trim_sar_out    dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 +                      t_rise=0.5n t_fall=0.5n
@@ -45,11 +50,11 @@ Ain   [nclk rst_n trim cmp load code_in code_in code_in code_in code_in code_in 
 +     trim_sar_in
 Asar  [d_clk d_rst_n d_start d_cmp d_load d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0]
 +     [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cmp_en d_strobe
-+      d_search d_busy d_done] trim_sar_logic
++      d_search d_busy d_done d_null d_freeze] trim_sar_logic
 Aout  [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cmp_en d_strobe
-+      d_search d_busy d_done]
++      d_search d_busy d_done d_null d_freeze]
 +     [o_code6 o_code5 o_code4 o_code3 o_code2 o_code1 o_code0 o_cmp_en o_strobe
-+      o_search o_busy o_done] trim_sar_out
++      o_search o_busy o_done o_null o_freeze] trim_sar_out
 
 * standard-cell output resistance
 Rcode6  o_code6  code6  1k
@@ -64,54 +69,61 @@ Rstrobe o_strobe strobe 1k
 Rsearch o_search search 1k
 Rbusy   o_busy   busy   1k
 Rdone   o_done   done   1k
+Rnull   o_null   null   1k
+Rfreeze o_freeze freeze 1k
 Cbusy   busy     0      5f
 Cdone   done     0      5f
 
 * ----------------------------------------------------------------------------
 *  Channel and load
 * ----------------------------------------------------------------------------
-Xchan vdd vddd 0 act blind out vmid vref nclk code0 code1 code2 code3 code4
-+     code5 code6 search cmp_en strobe cmp azp azn auxp auxn readout
+Xchan vdd vddd 0 act blind out vmid vref nclk rst_n null freeze code0 code1
++     code2 code3 code4 code5 code6 search cmp_en strobe cmp azp azn auxp auxn
++     readout
 Xload out vmid nclk 0 sampling_load
-.ic v(auxp)=1.0 v(auxn)=1.0
-.nodeset v(xchan.out1)={vcm} v(xchan.fb)={vcm} v(xchan.tap)={vcm} v(xchan.xnull.nout)=1.0
-+ v(xchan.vaux)=1.0 v(out)={vdd/2}
 
-.save v(out) v(vmid) v(done) v(search) v(code0) v(code1) v(code2) v(code3)
-+     v(code4) v(code5) v(code6)
+.save v(out) v(vmid) v(done) v(freeze) v(code0) v(code1) v(code2) v(code3)
++     v(code4) v(code5) v(code6) v(auxp) v(auxn) v(vddd)
 
 * With the co-simulation bridges ngspice cuts trtol to 1 for the whole
 * circuit, which multiplies the time points; xtrtol restores the default.
-* KLU stalls at the first time step with d_cosim, so the default solver
-* stays.
-.option xtrtol=7
+.option klu xtrtol=7
 
 .control
-tran 0.1u 7250u 0 0.5u
+tran 0.1u 6440u 0 2u uic
 let stop_time = time[length(time)-1]
-if stop_time < 7249u
+if stop_time < 6439u
   echo "transient stopped early"
   quit 1
 end
 
-let half_vddd = v(vddd)[0]/2
+let half_vddd = v(vddd)[length(v(vddd))-1]/2
 meas tran done_time when v(done)=$&half_vddd rise=1
-if done_time > 5750u
+meas tran freeze_on when v(freeze)=$&half_vddd rise=1
+if done_time > 5600u
   echo "search ended too late for the residual window"
   quit 1
 end
 
-meas tran before     avg v(out)  from=5850u to=6200u
-meas tran vmid_1     avg v(vmid) from=5850u to=6200u
-meas tran after      avg v(out)  from=6900u to=7250u
-meas tran vmid_2     avg v(vmid) from=6900u to=7250u
-meas tran bit0 find v(code0) at=6000u
-meas tran bit1 find v(code1) at=6000u
-meas tran bit2 find v(code2) at=6000u
-meas tran bit3 find v(code3) at=6000u
-meas tran bit4 find v(code4) at=6000u
-meas tran bit5 find v(code5) at=6000u
-meas tran bit6 find v(code6) at=6000u
+* hold nodes while phi2 is held off
+meas tran auxp_start find v(auxp) at=freeze_on
+meas tran auxn_start find v(auxn) at=freeze_on
+meas tran auxp_high max v(auxp) from=freeze_on to=done_time
+meas tran auxp_low  min v(auxp) from=freeze_on to=done_time
+meas tran auxn_high max v(auxn) from=freeze_on to=done_time
+meas tran auxn_low  min v(auxn) from=freeze_on to=done_time
+
+meas tran before     avg v(out)  from=5810u to=6020u
+meas tran vmid_1     avg v(vmid) from=5810u to=6020u
+meas tran after      avg v(out)  from=6230u to=6440u
+meas tran vmid_2     avg v(vmid) from=6230u to=6440u
+meas tran bit0 find v(code0) at=5800u
+meas tran bit1 find v(code1) at=5800u
+meas tran bit2 find v(code2) at=5800u
+meas tran bit3 find v(code3) at=5800u
+meas tran bit4 find v(code4) at=5800u
+meas tran bit5 find v(code5) at=5800u
+meas tran bit6 find v(code6) at=5800u
 
 * gt, because > would redirect the output of a control line
 let code = (bit0 gt half_vddd) + 2*(bit1 gt half_vddd) + 4*(bit2 gt half_vddd)
@@ -120,10 +132,14 @@ let code = code + 64*(bit6 gt half_vddd)
 let gain = ((after - vmid_2) - (before - vmid_1))/100u
 let gain_db = 20*log10(gain)
 let residual = (before - vmid_1)/gain*1e3
-let search_ms = (done_time - 500u)*1e3
+let search_ms = (done_time - freeze_on)*1e3
+let auxp_change = 1e3*max(auxp_high - auxp_start, auxp_start - auxp_low)
+let auxn_change = 1e3*max(auxn_high - auxn_start, auxn_start - auxn_low)
 echo "residual_mv = $&residual"
 echo "gain_db = $&gain_db"
 echo "code = $&code"
 echo "search_ms = $&search_ms"
+echo "auxp_change_mv = $&auxp_change"
+echo "auxn_change_mv = $&auxn_change"
 .endc
 .end

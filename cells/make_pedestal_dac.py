@@ -24,24 +24,6 @@ p("* =========================================================================="
 p("* Written by cells/make_pedestal_dac.py; edit the generator, not this file.")
 p("")
 
-# ---------------------------------------------------------------- shifter
-p("* --------------------------------------------------------------------------")
-p("*  Level shifter, vddd to vdd")
-p("* --------------------------------------------------------------------------")
-p(".subckt pedestal_dac_shifter vdd vddd vss in out outb")
-p("")
-p("* input inverter")
-p(mos("MIN", "nmos", "inb", "in", "vss", "vss", 0.5, 0.45, "minimum, drives two gates"))
-p(mos("MIP", "pmos", "inb", "in", "vddd", "vddd", 1.0, 0.4, "1.08 V supply at ss needs the width"))
-p("")
-p("* cross-coupled latch")
-p(mos("MNA", "nmos", "outb", "in", "vss", "vss", 2.0, 0.45, "must overpower MPA with 1.08 V gate drive"))
-p(mos("MNB", "nmos", "out", "inb", "vss", "vss", 2.0, 0.45, "must overpower MPB with 1.08 V gate drive"))
-p(mos("MPA", "pmos", "outb", "out", "vdd", "vdd", 0.5, 4.0, "weak pull-up, long to lose the fight"))
-p(mos("MPB", "pmos", "out", "outb", "vdd", "vdd", 0.5, 4.0, "weak pull-up, long to lose the fight"))
-p(".ends pedestal_dac_shifter")
-p("")
-
 # ---------------------------------------------------------------- reference
 p("* --------------------------------------------------------------------------")
 p("*  Reference current loop")
@@ -92,6 +74,11 @@ p("")
 p("* --------------------------------------------------------------------------")
 p("*  Pedestal DAC")
 p("* --------------------------------------------------------------------------")
+p("* TAP and BLIND both attach to one string of 120 units.  TAP takes every")
+p("* eighth tap (code6 to code3) and BLIND one of the eight taps below code")
+p("* 64's (code2 to code0), so TAP - BLIND = (code - 64) steps with 60")
+p("* switches.  While search is high BLIND takes the midpoint of the unit above")
+p("* its tap, so every trial sits half a step low.")
 p(".subckt pedestal_dac vdd vddd vss blind tap vref code0 code1 code2 code3 code4")
 p("+ code5 code6 search ib")
 p("")
@@ -99,43 +86,55 @@ p("* reference loop")
 p("Xref      vdd      vss      vref     ib       drive    drive    mirror   pedestal_dac_reference")
 p("")
 p("* string source and sink")
-p(mos("MSRC", "pmos", "t128", "mirror", "vdd", "vdd", 2.0, 40.0, "one master unit, large for source-sink match"))
+p(mos("MSRC", "pmos", "t120", "mirror", "vdd", "vdd", 2.0, 40.0, "one master unit, large for source-sink match"))
 p(mos("MCPY", "pmos", "nmirror", "mirror", "vdd", "vdd", 2.0, 40.0, "one master unit, feeds the sink mirror"))
 p(mos("MSND", "nmos", "nmirror", "nmirror", "vss", "vss", 2.0, 80.0, "long, 0.3 V overdrive, large for source-sink match"))
 p(mos("MSNK", "nmos", "t0", "nmirror", "vss", "vss", 2.0, 80.0, "copies MSND, large for source-sink match"))
 p("")
 p("* resistor string")
-p("* The unit from t64 to t65 is four units, two in parallel on each side of m64,")
-p("* so the half step at m64 is exact by construction.")
-for k in range(128):
-    if k == 64:
-        p("XRS64A    t64      m64      vss rhigh w=4u l=8.8u  $ half unit, parallel pair")
-        p("XRS64B    t64      m64      vss rhigh w=4u l=8.8u  $ half unit, parallel pair")
-        p("XRS64C    m64      t65      vss rhigh w=4u l=8.8u  $ half unit, parallel pair")
-        p("XRS64D    m64      t65      vss rhigh w=4u l=8.8u  $ half unit, parallel pair")
+p("* Units 57 to 64 are four units each, two in parallel on either side of")
+p("* the midpoint, so the half step is exact by construction.")
+for k in range(120):
+    if 57 <= k <= 64:
+        for half, (x, y) in zip("AB", (("t%d" % k, "m%d" % k), ("m%d" % k, "t%d" % (k + 1)))):
+            for copy in "12":
+                p("XRS%d%s%s   %-8s %-8s vss rhigh w=4u l=8.8u  $ half unit, parallel pair" % (k, half, copy, x, y))
     else:
         p("XRS%-3d    %-8s %-8s vss rhigh w=4u l=8.8u  $ string unit, 3.09 k" % (k, "t%d" % k, "t%d" % (k + 1)))
 p("")
-p("* blind connection")
-p(mos("MBL", "nmos", "blind", "searchb_h", "t64", "vss", 10.0, 0.45, "wide, source-sink difference drops < 10 uV"))
-p(mos("MBH", "nmos", "blind", "search_h", "m64", "vss", 10.0, 0.45, "wide, source-sink difference drops < 10 uV"))
-p("")
 p("* input level shifters")
 for k in range(7):
-    p("XLS%d      vdd      vddd     vss      code%d    c%d_h     c%db_h    pedestal_dac_shifter" % (k, k, k, k))
-p("XLSS      vdd      vddd     vss      search   search_h searchb_h pedestal_dac_shifter")
+    p("XLS%d      vdd      vddd     vss      code%d    c%d_h     c%db_h    level_shifter" % (k, k, k, k))
+p("XLSS      vdd      vddd     vss      search   s_h      sb_h     level_shifter")
 p("")
-p("* tap selection tree")
-prev = ["t%d" % k for k in range(128)]
-for level in range(7):
-    p("* level %d, code%d" % (level, level))
-    nxt = []
-    for j in range(len(prev) // 2):
-        node = "tap" if level == 6 else "s%d_%d" % (level + 1, j)
-        nxt.append(node)
-        p(mos("MT%d_%dA" % (level, 2 * j), "nmos", prev[2 * j], "c%db_h" % level, node, "vss", 0.5, 0.45, "small, gate load only"))
-        p(mos("MT%d_%dB" % (level, 2 * j + 1), "nmos", prev[2 * j + 1], "c%d_h" % level, node, "vss", 0.5, 0.45, "small, gate load only"))
-    prev = nxt
+
+
+def tree(leaves, bits, root, prefix, width, note):
+    """Binary switch tree, first bit at the leaves."""
+    level_nodes = leaves
+    for level, bit in enumerate(bits):
+        p("* %s level %d, %s" % (prefix, level, bit))
+        upper = []
+        for j in range(len(level_nodes) // 2):
+            node = root if len(level_nodes) == 2 else "%s%d_%d" % (prefix.lower(), level + 1, j)
+            upper.append(node)
+            low_gate = "%sb_h" % bit
+            high_gate = "%s_h" % bit
+            p(mos("%s%d_%dA" % (prefix, level, 2 * j), "nmos", level_nodes[2 * j], low_gate, node, "vss", width, 0.45, note))
+            p(mos("%s%d_%dB" % (prefix, level, 2 * j + 1), "nmos", level_nodes[2 * j + 1], high_gate, node, "vss", width, 0.45, note))
+        level_nodes = upper
+
+
+p("* tap selection, TAP drives gates only")
+tree(["t%d" % (8 * a) for a in range(16)], ["c3", "c4", "c5", "c6"], "tap", "MT", 0.5, "small, gate load only")
+p("")
+p("* blind attach")
+p("* BLIND carries the source-sink difference (about 2 nA at three sigma)")
+p("* through four switches, so these are wide.")
+fine = []
+for f in range(8):
+    fine += ["t%d" % (64 - f), "m%d" % (64 - f)]
+tree(fine, ["s", "c0", "c1", "c2"], "blind", "MB", 10.0, "wide, about 2 k, source-sink difference drops < 20 uV")
 p(".ends pedestal_dac")
 
 open(sys.argv[1], "w").write("\n".join(out) + "\n")

@@ -64,20 +64,29 @@ XPDUM   b      on     b      vdd    sg13_hv_pmos w=0.5u l=0.4u  as=0.25p ad=0.25
 *  Nulling amplifier
 * --------------------------------------------------------------------------
 .subckt nulling_amp vdd vss inp inn auxp auxn azp azn phi1 phi1b phi2 phi2b vaux ib
++ rst
 
 * input selection
-XSINP   inp    sense  phi2   phi2b  vdd    vss    hold_switch
-XSINN   inn    sense  phi1   phi1b  vdd    vss    hold_switch
+XSINP   inp    sense  phi2   phi2b  vdd    vss    hold_switch                                                    ; senses the main inputs in phi2
+XSINN   inn    sense  phi1   phi1b  vdd    vss    hold_switch                                                    ; shorts the core input in phi1
 
-XCORE   vdd    vss    sense  inn    azp    azn    nout   ib     nulling_core
+XCORE   vdd    vss    sense  inn    azp    azn    nout   ib     nulling_core                                   ; sized in nulling_core
 
 * own autozero, phi1
-XSAZN   nout   azn    phi1   phi1b  vdd    vss    hold_switch
-XSAZP   vaux   azp    phi1   phi1b  vdd    vss    hold_switch
+XSAZN   nout   azn    phi1   phi1b  vdd    vss    hold_switch                                                    ; same switch on both holds
+XSAZP   vaux   azp    phi1   phi1b  vdd    vss    hold_switch                                                    ; same switch on both holds
 
 * nulling of the main amplifier, phi2
-XSAUXP  nout   auxp   phi2   phi2b  vdd    vss    hold_switch
-XSAUXN  vaux   auxn   phi2   phi2b  vdd    vss    hold_switch
+XSAUXP  nout   auxp   phi2   phi2b  vdd    vss    hold_switch                                                    ; same switch on both holds
+XSAUXN  vaux   auxn   phi2   phi2b  vdd    vss    hold_switch                                                    ; same switch on both holds
+
+* hold reset
+* The gates sit at 0 V while the holds are near vaux, so the off switches
+* are biased well below threshold and leak far less than the phase switches.
+XNRAZP  vaux   rst    azp    vss    sg13_hv_nmos w=1u   l=0.45u as=0.5p  ad=0.5p  ps=3u    pd=3u                 ; 1.0 V to 2.5 pF well inside reset
+XNRAZN  vaux   rst    azn    vss    sg13_hv_nmos w=1u   l=0.45u as=0.5p  ad=0.5p  ps=3u    pd=3u                 ; 1.0 V to 2.5 pF well inside reset
+XNRAXP  vaux   rst    auxp   vss    sg13_hv_nmos w=1u   l=0.45u as=0.5p  ad=0.5p  ps=3u    pd=3u                 ; 1.0 V to 2.5 pF well inside reset
+XNRAXN  vaux   rst    auxn   vss    sg13_hv_nmos w=1u   l=0.45u as=0.5p  ad=0.5p  ps=3u    pd=3u                 ; 1.0 V to 2.5 pF well inside reset
 
 * hold capacitors, 2.5 pF each
 XCAUXP  auxp   vss    cap_cmim w=41u l=41u                                                                       ; 2.5 pF

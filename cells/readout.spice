@@ -156,14 +156,29 @@ XD21 d20   vmid vss rhigh_unit
 .ends dummy_divider
 
 * ----------------------------------------------------------------------------
+*  Input selection
+* ----------------------------------------------------------------------------
+* The main amplifier's non-inverting input, and with it the nulling
+* amplifier's sense switch, sees ACT while the null before a search runs and
+* TAP otherwise.  The input pair's gates draw no current, so the on-resistance
+* only adds its thermal noise (about 10 nV/rtHz).
+.subckt input_select act tap inp sel_act sel_tap vdd vss
+XNA   act  sel_act inp  vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u     $ about 5 k at 1.6 V and 3.0 V
+XPA   act  sel_tap inp  vdd sg13_hv_pmos w=4u l=0.4u  as=2p ad=2p ps=9u pd=9u     $ 2x the nmos, flat on-resistance
+XNT   tap  sel_tap inp  vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u     $ about 5 k at 1.6 V and 3.0 V
+XPT   tap  sel_act inp  vdd sg13_hv_pmos w=4u l=0.4u  as=2p ad=2p ps=9u pd=9u     $ 2x the nmos, flat on-resistance
+.ends input_select
+
+* ----------------------------------------------------------------------------
 *  Channel
 * ----------------------------------------------------------------------------
-.subckt readout vdd vddd vss act blind out vmid vref nclk
+.subckt readout vdd vddd vss act blind out vmid vref nclk rst_n null freeze
 + code0 code1 code2 code3 code4 code5 code6 search cmp_en strobe cmp azp azn auxp auxn
 
 * bias and clock
 Xbias   vdd vss ib_main ib_null ib_stage2 ib_dac ib_cmp vaux bias
-Xclock  vdd vddd vss nclk phi1 phi1b phi2 phi2b clock_phases
+Xclock  vdd vddd vss nclk freeze rst_n null phi1 phi1b phi2 phi2b rst sel_act sel_tap
++       clock_phases
 
 * pedestal DAC in series with the blind input
 Xdac    vdd vddd vss blind tap vref code0 code1 code2 code3 code4 code5 code6
@@ -171,9 +186,10 @@ Xdac    vdd vddd vss blind tap vref code0 code1 code2 code3 code4 code5 code6
 Xdummy  blind vmid vss dummy_divider
 
 * first stage, inverting on ACT
+Xsel    act tap inp sel_act sel_tap vdd vss input_select
 Xfb     act fb out1 vss feedback_network
-Xmain   vdd vss tap fb auxp auxn out1 ib_main main_amp
-Xnull   vdd vss tap fb auxp auxn azp azn phi1 phi1b phi2 phi2b vaux ib_null
+Xmain   vdd vss inp fb auxp auxn out1 ib_main main_amp
+Xnull   vdd vss inp fb auxp auxn azp azn phi1 phi1b phi2 phi2b vaux ib_null rst
 +       nulling_amp
 
 * second stage and trim comparator
@@ -183,7 +199,8 @@ Xcmp    vdd vddd vss out vmid cmp_en strobe cmp ib_cmp trim_comparator
 * wire loads
 Cw_act   act   vss 30f                $ 300 um, pad to R1 and the stage-2 divider
 Cw_blind blind vss 30f                $ 300 um, pad to the DAC string
-Cw_tap   tap   vss 30f                $ 300 um, DAC tree to both amplifier inputs
+Cw_tap   tap   vss 20f                $ 200 um, DAC tree to the input select
+Cw_inp   inp   vss 10f                $ 100 um, input select to both amplifier inputs
 Cw_out1  out1  vss 20f                $ 200 um, main output to R2 and R3
 Cw_out   out   vss 30f                $ 300 um, stage-2 output to pad and comparator
 Cw_vaux  vaux  vss 20f                $ 200 um, bias to the hold switches

@@ -16,7 +16,9 @@ module trim_sar (
     output logic       strobe,
     output logic       search,
     output logic       busy,
-    output logic       done
+    output logic       done,
+    output logic       nulling,
+    output logic       freeze
 );
 
     localparam logic [6:0] CODE_MID    = 7'd64;
@@ -24,6 +26,7 @@ module trim_sar (
 
     typedef enum logic [1:0] {
         IDLE,
+        NULL_PHASE,
         SETTLE,
         STROBE
     } state_t;
@@ -65,7 +68,7 @@ module trim_sar (
             case (state)
                 IDLE: begin
                     if (start_rise) begin
-                        state        <= SETTLE;
+                        state        <= NULL_PHASE;
                         code         <= CODE_MID;
                         bit_index    <= 3'd6;
                         settle_count <= 3'd0;
@@ -74,6 +77,15 @@ module trim_sar (
                     end else if (load_rise) begin
                         code <= code_in;
                         done <= 1'b0;
+                    end
+                end
+
+                NULL_PHASE: begin
+                    if (settle_count == SETTLE_LAST) begin
+                        state        <= SETTLE;
+                        settle_count <= 3'd0;
+                    end else begin
+                        settle_count <= settle_count + 3'd1;
                     end
                 end
 
@@ -108,5 +120,17 @@ module trim_sar (
 
     assign search = busy;
     assign cmp_en = busy;
+
+    // nulling and freeze change on the falling edge, half a period away from the
+    // rising edge at which clock_phases takes a freeze request
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            nulling <= 1'b0;
+            freeze  <= 1'b0;
+        end else begin
+            nulling <= (state == NULL_PHASE);
+            freeze  <= (state == SETTLE) || (state == STROBE);
+        end
+    end
 
 endmodule
