@@ -71,7 +71,8 @@ XCs    sample vss    cap_cmim w=36.5u l=36.5u
 * ----------------------------------------------------------------------------
 .include benches/nulling_clock.inc
 
-* Code 64 with search, cmp_en, strobe, null and freeze low, each through 1 k.
+* Code 64 loaded, with search, cmp_en, strobe, null and freeze low, each
+* through 1 k.
 .subckt code_64 vddd vss code0 code1 code2 code3 code4 code5 code6 search cmp_en strobe
 + null freeze
 R0  vss  code0  1k
@@ -94,3 +95,28 @@ R11 vss  freeze 1k
 Vrst  rst_source vss pwl(0 0 30u 0 30.005u {vddd})
 Rrst  rst_source rst_n 1k
 .ends power_on_reset
+
+* ----------------------------------------------------------------------------
+*  Supplies ramped in segments
+* ----------------------------------------------------------------------------
+* VDD and VDDD ramp from 0 in 10 us, as in the other transient benches, but
+* as 20 equal segments.  With a single segment the sweep at slow stopped with
+* "timestep too small" at 6.3 us and one trim run at slow at 3.1 us, inside
+* the ramp (design notes, "Power-up of the sweep at slow").  Each source
+* gives its final value as DC too.
+.subckt segmented_supplies vdd vddd vss
+Vdd   vdd_source  vss dc {vdd} pwl(0 0 0.5u {vdd*0.05} 1u {vdd*0.1}
++ 1.5u {vdd*0.15} 2u {vdd*0.2} 2.5u {vdd*0.25} 3u {vdd*0.3}
++ 3.5u {vdd*0.35} 4u {vdd*0.4} 4.5u {vdd*0.45} 5u {vdd*0.5}
++ 5.5u {vdd*0.55} 6u {vdd*0.6} 6.5u {vdd*0.65} 7u {vdd*0.7}
++ 7.5u {vdd*0.75} 8u {vdd*0.8} 8.5u {vdd*0.85} 9u {vdd*0.9}
++ 9.5u {vdd*0.95} 10u {vdd*1})
+Rdd   vdd_source  vdd  1
+Vddd  vddd_source vss dc {vddd} pwl(0 0 0.5u {vddd*0.05} 1u {vddd*0.1}
++ 1.5u {vddd*0.15} 2u {vddd*0.2} 2.5u {vddd*0.25} 3u {vddd*0.3}
++ 3.5u {vddd*0.35} 4u {vddd*0.4} 4.5u {vddd*0.45} 5u {vddd*0.5}
++ 5.5u {vddd*0.55} 6u {vddd*0.6} 6.5u {vddd*0.65} 7u {vddd*0.7}
++ 7.5u {vddd*0.75} 8u {vddd*0.8} 8.5u {vddd*0.85} 9u {vddd*0.9}
++ 9.5u {vddd*0.95} 10u {vddd*1})
+Rddd  vddd_source vddd 1
+.ends segmented_supplies

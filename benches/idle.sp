@@ -31,7 +31,7 @@ Xchan vdd vddd 0 act blind out vmid vref nclk rst_n null freeze c0 c1 c2 c3 c4 c
 +     search cmp_en strobe cmp azp azn auxp auxn readout
 Xload out vmid nclk 0 sampling_load
 
-.save v(out) v(vmid) v(act) v(azp) v(azn) v(auxp) v(auxn) v(xchan.vaux)
+.save v(vdd) v(out) v(vmid) v(act) v(azp) v(azn) v(auxp) v(auxn) v(xchan.vaux)
 +     v(xchan.out1) v(xchan.phi1) v(xchan.phi2) i(vdd) i(vddd)
 
 .option klu
@@ -57,12 +57,13 @@ meas tran auxp_end  find v(auxp) at=1610u
 meas tran auxn_end  find v(auxn) at=1610u
 meas tran vaux_end  find v(xchan.vaux) at=1610u
 
-* non-overlap gaps of the last period, 50 % points
-let half_vdd = v(xchan.phi1)[length(time)-1]/2
-meas tran phi1_fall when v(xchan.phi1)=$&half_vdd fall=last
-meas tran phi2_rise when v(xchan.phi2)=$&half_vdd rise=last
-meas tran phi2_fall when v(xchan.phi2)=$&half_vdd fall=last
-meas tran phi1_rise when v(xchan.phi1)=$&half_vdd rise=last
+* non-overlap gaps of the period after 1500 us, 50 % points: NCLK rises at
+* 1505 us (phi1 falls, then phi2 rises) and falls at 1540 us
+let half_vdd = v(vdd)[length(time)-1]/2
+meas tran phi1_fall when v(xchan.phi1)=$&half_vdd fall=1 td=1500u
+meas tran phi2_rise when v(xchan.phi2)=$&half_vdd rise=1 td=1500u
+meas tran phi2_fall when v(xchan.phi2)=$&half_vdd fall=1 td=1500u
+meas tran phi1_rise when v(xchan.phi1)=$&half_vdd rise=1 td=1500u
 
 let offset = (out_avg - vmid_avg)/2020*1e6
 let drift = (out_avg - early_out)/2020*1e6

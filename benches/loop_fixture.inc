@@ -1,44 +1,76 @@
 * ============================================================================
-*  loop_fixture.inc        frozen holds and first stage for the loop benches
+*  loop_fixture.inc        power-up, frozen holds and first stage
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-*  Frozen phases
+*  Power-up
 * ----------------------------------------------------------------------------
-* NCLK is held at a DC level (low is phi1, high is phi2).  The hold nodes AZP
-* and AZN are held through noiseless 10 G resistors from bench sources that a
-* deck sets to the phi1 operating point before it switches to phi2.  The main
-* amplifier's aux holds AUXP and AUXN float in phi1 and leave .op singular, so
-* they get noiseless 1 T resistors to 1.0 V, which load the nulling output by
-* less than 1 % in phi2.
-.subckt frozen_holds azp azn auxp auxn vss
+* VDD and VDDD ramp from 0 in 10 us and RST_N is released at 30 us.  Each
+* source gives its final value as DC as well, so the analyses that follow
+* the power-up transient see the supplies up and the reset released.
+.subckt power_up vdd vddd rst_n vss
+Vdd   vdd_source  vss dc {vdd}  pwl(0 0 10u {vdd})
+Rdd   vdd_source  vdd  1
+Vddd  vddd_source vss dc {vddd} pwl(0 0 10u {vddd})
+Rddd  vddd_source vddd 1
+Vrst  rst_source  vss dc {vddd} pwl(0 0 30u 0 30.005u {vddd})
+Rrst  rst_source  rst_n 1k
+.ends power_up
+
+* ----------------------------------------------------------------------------
+*  Frozen holds
+* ----------------------------------------------------------------------------
+* AZP and AZN are tied through noiseless resistors to bench sources, which a
+* deck sets to the hold voltages at the end of its phi1 transient.  The
+* resistors are 1 T in that transient, where they must not load the phi1
+* loop, and are then set to 1 M: the off switches leak picoamperes at fast,
+* which across 10 G would move a hold by tens of millivolts.
+.subckt frozen_holds azp azn vss
 Vazp  azp_source vss 1.0
-Razp  azp_source azp 10G noisy=0
+Razp  azp_source azp 1T noisy=0
 Vazn  azn_source vss 1.0
-Razn  azn_source azn 10G noisy=0
-Vaux  aux_source vss 1.0
-Rauxp aux_source auxp 1T noisy=0
-Rauxn aux_source auxn 1T noisy=0
+Razn  azn_source azn 1T noisy=0
 .ends frozen_holds
 
 * ----------------------------------------------------------------------------
 *  First stage with its loops brought out
 * ----------------------------------------------------------------------------
-* The same blocks and feedback network as the channel.  fb_gate carries the
-* inverting gates of both amplifiers and auxp_gate the main amplifier's
-* non-inverting aux gate.  A loop bench ties one pair and breaks the other.  The DAC and comparator bias
-* outputs end in diode loads.
-.subckt first_stage vdd vddd vss act tap fb fb_gate auxp_drive auxp_gate
-+ auxn nclk azp azn out1 vmid
+* The channel of cells/readout.spice without the trim comparator, whose bias
+* output ends in a diode load.  fb_gate carries the inverting gates of both
+* amplifiers, auxp_gate the main amplifier's aux gate and auxp_drive the
+* nulling amplifier's AUXP hold.  A loop bench ties one pair and breaks the
+* other.
+.subckt first_stage vdd vddd vss act blind out vmid vref nclk rst_n null freeze
++ code0 code1 code2 code3 code4 code5 code6 search azp azn
++ out1 fb fb_gate auxp_drive auxp_gate
+
+* bias and clock
 Xbias   vdd vss ib_main ib_null ib_stage2 ib_dac ib_cmp vaux bias
-Xclock  vdd vddd vss nclk vss vddd vss phi1 phi1b phi2 phi2b rst sel_act sel_tap
+Xclock  vdd vddd vss nclk freeze rst_n null phi1 phi1b phi2 phi2b rst sel_act sel_tap
 +       clock_phases
-Xfb     act fb out1 vss feedback_network
-Xmain   vdd vss tap fb_gate auxp_gate auxn out1 ib_main main_amp
-Xnull   vdd vss tap fb_gate auxp_drive auxn azp azn phi1 phi1b phi2 phi2b vaux ib_null
-+       rst nulling_amp
-Xstage2 vdd vss out1 act vmid out ib_stage2 second_stage
-XMdac   ib_dac ib_dac vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u
 XMcmp   ib_cmp ib_cmp vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u
-Cw_out  out vss 30f
+
+* pedestal DAC in series with the blind input
+Xdac    vdd vddd vss blind tap vref code0 code1 code2 code3 code4 code5 code6
++       search ib_dac pedestal_dac
+Xdummy  blind vmid vss dummy_divider
+
+* first stage
+Xsel    act tap inp sel_act sel_tap vdd vss input_select
+Xfb     act fb out1 vss feedback_network
+Xmain   vdd vss inp fb_gate auxp_gate auxn out1 ib_main main_amp
+Xnull   vdd vss inp fb_gate auxp_drive auxn azp azn phi1 phi1b phi2 phi2b vaux ib_null
++       rst nulling_amp
+
+* second stage
+Xstage2 vdd vss out1 act vmid out ib_stage2 second_stage
+
+* wire loads
+Cw_act   act   vss 30f
+Cw_blind blind vss 30f
+Cw_tap   tap   vss 20f
+Cw_inp   inp   vss 10f
+Cw_out1  out1  vss 20f
+Cw_out   out   vss 30f
+Cw_vaux  vaux  vss 20f
 .ends first_stage

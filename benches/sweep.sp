@@ -12,18 +12,18 @@ sweep: gain deviation over +-1.0 V output, clock and sampling load running
 * ----------------------------------------------------------------------------
 *  Sources
 * ----------------------------------------------------------------------------
-Vdd     vdd_source  0 dc {vdd} pwl(0 0 10u {vdd})
-Rdd     vdd_source  vdd 1
-Vddd    vddd_source 0 dc {vddd} pwl(0 0 10u {vddd})
-Rddd    vddd_source vddd 1
+Xsupply vdd vddd 0 segmented_supplies
 Xref    vmid vref 0 bench_references powerup=1
 Xclk    nclk 0 nulling_clock
 
 * input levels for OUT - VMID of -1.0 -0.5 -0.25 0 0.25 0.5 1.0 V at 2020,
-* each changed 10 us after a rising NCLK edge
-Vstair vin 0 pwl(0 -495.05u 1305u -495.05u 1306u -247.52u 2005u -247.52u
-+ 2006u -123.76u 2705u -123.76u 2706u 0 3405u 0 3406u 123.76u 4105u 123.76u
-+ 4106u 247.52u 4805u 247.52u 4806u 495.05u 5505u 495.05u)
+* each changed 10 us after a rising NCLK edge.  The first level is held for
+* 2.7 ms: the auto-zero loops settle from the reset with a time constant of
+* about 500 us at slow, and a drift left in the first plateaus reads as gain
+* deviation (2.06 % with a 1.3 ms first plateau, sim sweep, slow).
+Vstair vin 0 pwl(0 -495.05u 2705u -495.05u 2706u -247.52u 3405u -247.52u
++ 3406u -123.76u 4105u -123.76u 4106u 0u 4805u 0u 4806u 123.76u
++ 5505u 123.76u 5506u 247.52u 6205u 247.52u 6206u 495.05u 6905u 495.05u)
 Xact    act_string 0 detector_string powerup=1
 Ein     act act_string vin 0 1
 Xblind  blind 0 detector_string powerup=1
@@ -46,7 +46,7 @@ Xload out vmid nclk 0 sampling_load
 .control
 set wr_vecnames
 set wr_singlescale
-tran 0.1u 5505u 0 2u uic
+tran 0.1u 6905u 0 2u uic
 wrdata sweep.txt v(xload.sample) v(nclk) v(vmid) v(vin)
 .endc
 .end

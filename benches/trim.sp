@@ -2,26 +2,27 @@ trim: whole channel with the trim search in co-simulation
 * ============================================================================
 *  trim.sp                 trim search, residual pedestal and step gain
 * ============================================================================
-* RST_N is released at 200 us with TRIM already high, so the search starts
-* two periods later with eight periods of null.  The search ends near
-* 5.36 ms.  OUT then settles for six periods and is averaged over three
-* (residual), and a 100 uV step on the pedestal gives the gain, averaged the
-* same way.
+* RST_N is released at 200 us with TRIM already high.  The main input is
+* on ACT from reset, so the null learns only the offset, and the search
+* starts three periods later with eight more periods of null.  The search
+* ends near 5.36 ms.  After phi2 resumes OUT settles for twelve periods and
+* is averaged over three (residual), and a 100 uV step on the pedestal
+* gives the gain, averaged over three periods after six more.  The twelve
+* periods are needed at 85 C, where leakage moves both aux holds by about
+* 4 mV during the search and AUXN is restored to vaux at once when phi2
+* resumes, while AUXP follows the nulling loop (tau about 200 us).
 .include cells/readout.spice
 .include benches/fixture.inc
 
 * ----------------------------------------------------------------------------
 *  Sources
 * ----------------------------------------------------------------------------
-Vdd     vdd_source  0 dc {vdd} pwl(0 0 10u {vdd})
-Rdd     vdd_source  vdd 1
-Vddd    vddd_source 0 dc {vddd} pwl(0 0 10u {vddd})
-Rddd    vddd_source vddd 1
+Xsupply vdd vddd 0 segmented_supplies
 Xref    vmid vref 0 bench_references powerup=1
 Xclk    nclk 0 nulling_clock
 
-Vinput  vin 0 pwl(0 {pedestal_mv*1m} 6020u {pedestal_mv*1m}
-+                 6021u {pedestal_mv*1m + 100u})
+Vinput  vin 0 pwl(0 {pedestal_mv*1m} 6475u {pedestal_mv*1m}
++                 6476u {pedestal_mv*1m + 100u})
 Xact    act_string 0 detector_string powerup=1
 Ein     act act_string vin 0 1
 Xblind  blind 0 detector_string powerup=1
@@ -87,12 +88,17 @@ Xload out vmid nclk 0 sampling_load
 
 * With the co-simulation bridges ngspice cuts trtol to 1 for the whole
 * circuit, which multiplies the time points; xtrtol restores the default.
-.option klu xtrtol=7
+* KLU keeps the pivot order of the first time point.  Once TAP sits near the
+* top of the DAC string (codes 120 and up), Newton then needed about twice
+* as many iterations for each time point; pivrel = 0.1 brings the +18 mV run
+* at typical from 368,000 to 178,000 iterations with the same residual and
+* gain (design notes, "Pivot order of the trim run").
+.option klu xtrtol=7 pivrel=0.1
 
 .control
-tran 0.1u 6440u 0 2u uic
+tran 0.1u 7105u 0 0.5u uic
 let stop_time = time[length(time)-1]
-if stop_time < 6439u
+if stop_time < 7104u
   echo "transient stopped early"
   quit 1
 end
@@ -113,10 +119,10 @@ meas tran auxp_low  min v(auxp) from=freeze_on to=done_time
 meas tran auxn_high max v(auxn) from=freeze_on to=done_time
 meas tran auxn_low  min v(auxn) from=freeze_on to=done_time
 
-meas tran before     avg v(out)  from=5810u to=6020u
-meas tran vmid_1     avg v(vmid) from=5810u to=6020u
-meas tran after      avg v(out)  from=6230u to=6440u
-meas tran vmid_2     avg v(vmid) from=6230u to=6440u
+meas tran before     avg v(out)  from=6265u to=6475u
+meas tran vmid_1     avg v(vmid) from=6265u to=6475u
+meas tran after      avg v(out)  from=6895u to=7105u
+meas tran vmid_2     avg v(vmid) from=6895u to=7105u
 meas tran bit0 find v(code0) at=5800u
 meas tran bit1 find v(code1) at=5800u
 meas tran bit2 find v(code2) at=5800u

@@ -128,8 +128,9 @@ revision, named in the last column, and from the CI run recorded in the
 README. The corners are typical (tt, 3.3 V, 27 C, common mode 1.2 V), slow
 (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C, 0.8 V).
 
-The characteristics are listed in the following table. "CI" is the CI run
-of commit adb57cc and "sim" a single `signoff sim` run of the same bench.
+The characteristics are listed in the following table. "sim" is a single
+`signoff sim` run of the bench named, one ngspice thread, made on 2026-12-22
+on this revision; the README records the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -140,41 +141,53 @@ of commit adb57cc and "sim" a single `signoff sim` run of the same bench.
      - Corner and run
    * - Closed-loop gain at 100 Hz
      - 64.8 to 66.8 dB
-     - 66.04 dB, 66.01 dB
-     - typical, fast (CI ac)
+     - 66.03, 66.04, 66.00 dB
+     - typical, slow, fast (sim ac)
    * - First-stage peaking to 20 kHz
      - none
-     - 0.38 dB, -3 dB near 6 kHz
+     - 0.38 dB
      - typical (sim ac)
    * - Input-referred offset before trim
      - +-200 uV
-     - -7.2 uV, -6.5 uV
-     - typical (sim idle, KLU), fast (CI idle)
+     - -14.2, -13.1, -12.8 uV
+     - typical, slow, fast (sim idle)
    * - Supply current at 3.3 V, 27 C
      - 50 uA
      - 35.7 uA
-     - typical (sim idle, KLU)
+     - typical (sim idle)
    * - Average input noise, 1 Hz to 1 kHz
      - 450 nV/rtHz
-     - 298.6 nV/rtHz
-     - typical (CI noise, .noise estimate)
+     - 297.9 nV/rtHz
+     - typical (sim noise, .noise estimate)
+   * - Gain deviation over +-1 V of output
+     - 1 %
+     - 0.34 %
+     - slow (sim sweep)
+   * - Output for a 100 uV, 100 Hz input sine
+     - 195 to 218.8 mV
+     - 201.2 mV
+     - typical (sim sine)
+   * - Residual pedestal after trim
+     - +-0.25 mV
+     - +0.025 mV (-18 mV), -0.117 mV (+5 mV)
+     - typical (sim trim)
+   * - Gain after trim
+     - 64.8 to 66.8 dB
+     - 66.15 dB (-18 mV), 66.16 dB (+5 mV)
+     - typical (sim trim)
    * - Phase margins (first stage, nulling, autozero, second stage,
        DAC reference)
      - 45 deg
-     - 76.0 deg or more where measured
-     - typical, slow, fast (CI loop benches); first stage not at fast
+     - 68.7 deg or more
+     - typical, slow, fast (sim loop benches)
    * - Bias start-up after the supply ramp
      - 100 us
      - 1.7 to 2.5 us
-     - all corners (CI startup)
+     - typical, slow, fast (sim startup)
    * - DAC step
      - none
-     - 0.300 to 0.301 mV
-     - all corners (DAC testbench of the block)
-
-The gain deviation, the residual pedestal, the trimmed gain and the sine
-amplitude have no value yet, because their transients do not finish (section
-7).
+     - 0.300 mV, codes 0 and 127 at -19.26 and +18.94 mV
+     - typical (DAC testbench of the block)
 
 5. Noise estimate
 =================
@@ -195,26 +208,41 @@ bandwidth.
 6. Trim search
 ==============
 
-TRIM is synchronised to NCLK, and one rising edge runs one search. The search
-drives SEARCH high, which attaches BLIND half a unit above the code-64 tap, so
-that every trial sits half a step low and the search rounds instead of
-truncating. Each bit holds its trial code for eight NCLK periods, then the
-comparator is strobed on an NCLK edge, and the bit is kept when OUT is above
-VMID. A search takes about 66 NCLK periods (4.6 ms). SEARCH then returns low,
-and the residual pedestal is at most half a step (0.15 mV) plus the
-comparator offset over the gain. DONE and CODE hold until the next rising
-edge of TRIM, a rising edge of LOAD, or a reset. Reset gives code 64. A code
-stored elsewhere on the chip is restored through CODE_IN and LOAD.
+TRIM is synchronised to NCLK, and one rising edge runs one search. From
+reset until a search or a load has given a code, the main amplifier's
+non-inverting input and the nulling amplifier's sense sit on ACT instead of
+TAP, so the null learns only the amplifier's offset and never the pedestal.
+A search first nulls for eight NCLK periods with the input on ACT. It then
+holds phi2 off as an extended phi1 for the rest of the search, so no trial
+reaches the null, and drives SEARCH high, which attaches BLIND half a unit
+above the code-64 tap, so that every trial sits half a step low and the
+search rounds instead of truncating. Each bit holds its trial code for eight
+NCLK periods, then the comparator is strobed on an NCLK edge, and the bit is
+kept when OUT is above VMID. A search takes 71 NCLK periods (about 5.0 ms)
+from the synchronised TRIM edge; phi2 is held off for 4.3 to 4.4 ms of it
+(sim trim, typical). SEARCH then returns low, phi2 resumes, and the residual
+pedestal is at most half a step (0.15 mV) plus the comparator offset over
+the gain. DONE and CODE hold until the next rising edge of TRIM, a rising
+edge of LOAD, or a reset. Reset gives code 64 and precharges the four hold
+capacitors to vaux. A code stored elsewhere on the chip is restored through
+CODE_IN and LOAD.
+
+After RST_N rises the auto-zero loops settle from the precharged holds. In
+the idle bench the offset averaged over 1.06 to 1.41 ms after RST_N differs
+from the average over the 0.35 ms before by 6.6 to 6.9 uV (sim idle, all
+three corners), so the loops are still settling there, with a time constant
+of several hundred microseconds. The settling time after RST_N is not
+characterised yet (design review, R23 and N1); the trim benches start a
+search at once.
 
 7. Verification status
 ======================
 
-The whole-channel transients are the open problem of the first cut. The
-channel takes about 16 ms of CPU for each Newton iteration, and the idle,
-sweep, sine and mismatch runs stop with "timestep too small" at NCLK edges in
-some corners and samples, with either solver. The trim run with the
-co-simulated search needs about 2 hours of CPU and is stopped by its time
-limit.
+Every transient bench finishes at every corner that its row names, except
+the trim at slow (and +18 mV at typical in a run alongside others), which the
+10-minute limit of the trim bench stops; the figures above come from the runs
+named. At slow the trim run needs several times more Newton iterations for
+each time point than at typical; the cause is not found yet.
 
 The benches, their analyses and the figures that they print are listed in
 the architecture of the channel and in signoff/readout.toml. Every row that is
@@ -222,5 +250,6 @@ not met yet, and every part of the specification not built yet, is listed in
 signoff/pending with its reason. Not built yet are the Python model, the
 self-checking logic bench and reset test, the OpenROAD flow of trim_sar, the
 Magic layout of nulling_amp with its extracted runs, the four planted faults,
-the production trim procedure and the runs at the crossings of the
+the production trim procedure, the bench of the correction range with
+inserted main-amplifier offsets, and the runs at the crossings of the
 specification's ranges.

@@ -7,10 +7,13 @@ Readout channel design review
 
 The plan of the channel was reviewed against the specification before design
 work, independently of its drafting. Each finding below came with a failing
-case and was fixed in the plan before the first cut. A second review of the
+case. R1 to R12 were fixed in the plan before the first cut. A second review of the
 plan raised the cases D1 to D3, which were taken into the first cut where the
-part exists. The last column names the bench, row or
-run that covers the case. Where that part is not built yet, the case is held
+part exists. The review of the first cut raised R13 to R23, and the review of
+the change for large-signal behaviour R24 to R28. A review of the null scheme
+that was then built (no clear of the holds at a search, the input on ACT
+until a code is valid), worked on the netlists with failing cases, raised
+N1 to N5. The last column names the bench, row or run that covers the case. Where that part is not built yet, the case is held
 on the pending list (signoff/pending) until it is.
 
 2. Findings
@@ -132,6 +135,153 @@ The findings are listed in the following table.
      - One synchronised rising edge of TRIM runs one search. DONE and CODE
        hold until the next rising edge, a load or a reset.
      - logic bench with TRIM held high past DONE (pending)
+   * - R13
+     - Every clocked transient that failed stopped with "timestep too small"
+       within 100 ns of an NCLK edge. A Newton iterate turns non-finite in
+       the step across the release of clock_phases' RC delay and never
+       recovers; the string diode that ngspice names only reports it.
+     - blocking
+     - The release is made gentle: each RC delay drives a weak long-channel
+       inverter that slews 50 fF over about 30 ns, followed by a strong
+       inverter that holds the NOR input. The phase drivers are long-channel
+       (edges of 1 to 2.3 ns). The bench strings carry a detector's
+       parasitics (rs 50 ohm, cjo 0.5 pF, 2 pF column).
+     - idle, sine, sweep and trim finishing at their corners in the CI run;
+       the slow trim is still open (signoff/pending)
+   * - R14
+     - The trim run cost about 1 s of CPU per simulated us, beyond CI.
+     - blocking
+     - KLU in every transient and .ac bench (.noise on the default solver),
+       a 5 ns d_cosim output delay, the DAC decoder cut from 254 to 60
+       switches, a PWL clock, only measured vectors saved.
+     - the CPU table of the README, from the CI run
+   * - R15
+     - clock_phases set most time points and kicked the delay outputs below
+       ground.
+     - major
+     - Buffered delays and long-channel phase drivers, as for R13.
+     - idle prints points per period and both gaps at every corner;
+       crossings pending
+   * - R16
+     - The nulling loop integrates the pedestal while the first stage is
+       saturated by an untrimmed pedestal.
+     - blocking
+     - The main input and the nulling sense sit on ACT from reset until a
+       search or a load has given a code, and for the first eight periods
+       of a search; phi2 is held off as an extended phi1 for the rest of
+       the search.
+     - trim at -18, +5 and +18 mV, printing the largest AUXP and AUXN change
+       during the search
+   * - R17
+     - The correction range is one-sided: positive main-amplifier offsets
+       above about 8 mV are corrected only 14 to 16 times.
+     - major
+     - Not fixed in the first cut.
+     - pending (range bench with inserted offsets of both signs)
+   * - R18
+     - The phi2 operating points of the frozen-phase benches failed at slow
+       and fast.
+     - major
+     - A real power-up (supplies ramped from 0 with uic) in phi1, then the
+       phi2 point from nodesets near the expected levels, tried with pivot
+       thresholds 0.01, 0.1 and 0.001 in turn; no figure unless the supply
+       is kept.
+     - gain, noise, pm_main and pm_nulling at every corner
+   * - R19
+     - A garbled sine record exited 0.
+     - minor
+     - The posts exit non-zero on every rejected record.
+     - tests/test_sine_fit.py and tests/test_sweep_post.py
+   * - R20
+     - The loop benches tied the blind string straight to TAP.
+     - major
+     - The loop fixture's TAP side is the channel's (DAC at code 64, dummy
+       divider); each loop bench prints OUT - VMID and gives no margin above
+       5 mV.
+     - loop_main and loop_nulling at every corner
+   * - R21
+     - The sweep and sine posts averaged OUT instead of taking what the next
+       stage holds.
+     - major
+     - The posts take the sampling capacitor's node just before each NCLK
+       rising edge.
+     - tests/test_held_samples.py (known held value, swapped edge)
+   * - R22
+     - The trim bench could not print its code or search time.
+     - minor
+     - v(vddd) saved.
+     - trim prints code and search_ms
+   * - R23
+     - At slow the idle run measured an unsettled start-up, with the holds
+       started far from vaux.
+     - blocking
+     - RST_N (and the benches' power-up) precharges all four holds to vaux;
+       the idle record runs 1.41 ms after the reset and prints the hold
+       nodes and the drift over its last ten periods.
+     - idle at every corner; the power-up settling row and the runs from
+       holds at either end of their range are pending
+   * - R24
+     - A detector that blocks phi2 can lock the null out for ever.
+     - blocking, for the draft
+     - No detector; holds reset to vaux.
+     - idle and trim from reset; runs from holds at 0 V, VDD and split are
+       pending
+   * - R25
+     - The draft detector's window was stated in the wrong variable.
+     - major, for the draft
+     - No detector in this design.
+     - none needed
+   * - R26
+     - Gating only the output switches leaks into the null.
+     - major
+     - A held phi2 is an extended phi1, gated ahead of the non-overlap latch
+       by a latch that is transparent only while NCLK is low.
+     - trim prints the hold nodes' largest change during the search
+   * - R27
+     - A correction current that grows with the error adds offset and noise.
+     - major, for the draft
+     - Not added.
+     - idle and noise at fast
+   * - R28
+     - The trim and idle benches start from a perfect null and no mismatch.
+     - major
+     - The benches start from a power-up with the holds reset to vaux.
+     - the project's trim rows at +8 mV fast and +9.2 mV typical, with
+       inserted main-amplifier offsets, are pending
+   * - N1
+     - Clearing the holds at the start of a search throws away a settled
+       null: the loops suppress offset about 15 times in steady state, so
+       seven periods from vaux leave 218 to 724 uV with 2 to 5 mV of
+       main-amplifier offset.
+     - blocking, for the draft
+     - No clear at a search; the input stays on ACT from reset until a code
+       is valid, so the null settles on the offset alone from power-up.
+     - trim rows; a datasheet wait after RST_N before a search
+   * - N2
+     - The +-15 mV correction range of R17 is not reached.
+     - major
+     - As R17.
+     - pending
+   * - N3
+     - A load of a stored code had the same exposure as a search.
+     - major
+     - The valid rule covers it: the input leaves ACT only once a code is
+       loaded or searched.
+     - logic bench (pending)
+   * - N4
+     - The hold reset and the first phi2 after RST_N can overlap by a few
+       nanoseconds.
+     - minor
+     - Not changed in the first cut.
+     - idle and trim from reset at every corner
+   * - N5
+     - The trim bench has no mismatch, so it cannot show a search on a
+       corrupted null.
+     - major
+     - As R28.
+     - pending
+
+
 
 3. Checked and not taken
 ========================

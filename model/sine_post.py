@@ -1,22 +1,22 @@
 # ============================================================================
 #  sine_post.py            sine bench post-processing
 # ============================================================================
-"""Print the output amplitude of the sine bench as ``amplitude_mv = X``."""
+"""Print the held amplitude of the sine bench as ``amplitude_mv = X``."""
 
 import os
 import sys
 from pathlib import Path
 
 from .sine_fit import fit_sine
-from .waveform import WaveformError, read_table
+from .waveform import WaveformError, read_held
 
 FREQUENCY = 100.0
 SETTLING = 2e-3
 
 
 def main(folder):
-    table = read_table(Path(folder) / "sine.txt", ["time", "v(out)"])
-    fit = fit_sine(table["time"], table["v(out)"], FREQUENCY, SETTLING)
+    edge_time, held, _ = read_held(Path(folder) / "sine.txt")
+    fit = fit_sine(edge_time, held, FREQUENCY, SETTLING)
     print(f"amplitude_mv = {fit.amplitude * 1e3:.4f}")
     print(f"phase_deg = {fit.phase_deg:.2f}")
     print(f"explained_share = {fit.explained:.4f}")
@@ -26,5 +26,4 @@ if __name__ == "__main__":
     try:
         main(os.environ.get("SIGNOFF_DIR", "."))
     except WaveformError as error:
-        print(f"sine_post: {error}", file=sys.stderr)
-        sys.exit(1)
+        sys.exit(f"sine_post: {error}")

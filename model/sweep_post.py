@@ -1,7 +1,7 @@
 # ============================================================================
 #  sweep_post.py           gain deviation from the output staircase
 # ============================================================================
-"""Average OUT on each input plateau and compare chord gains with midscale."""
+"""Average the held output on each input plateau and compare chord gains with midscale."""
 
 import math
 import os
@@ -10,10 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import WaveformError, check_time_axis, read_table
+from .waveform import WaveformError, read_held
 
-CLOCK_PERIOD = 70e-6
-AVERAGED_PERIODS = 5
+AVERAGED_PERIODS = 4
 LEVEL_RESOLUTION = 1e-6       # input levels closer than this are one plateau
 
 
@@ -30,13 +29,19 @@ def plateaus(time, level):
     return runs
 
 
-def plateau_average(time, values, stop):
-    """Average over the last whole clock periods that end at ``stop``."""
-    start = stop - AVERAGED_PERIODS * CLOCK_PERIOD
-    if start < time[0]:
-        raise WaveformError("plateau shorter than the averaging window")
-    grid = start + (stop - start) * (np.arange(20000) + 0.5) / 20000
-    return float(np.mean(np.interp(grid, time, values)))
+def plateau_average(edge_time, held, start, stop):
+    """Mean of the samples held in the last clock periods before ``stop``.
+
+    A sample counts only if its whole tracking half, the half period before
+    its edge, lies on the plateau.
+    """
+    half_period = np.median(np.diff(edge_time)) / 2
+    inside = (edge_time - half_period >= start) & (edge_time <= stop)
+    chosen = held[inside][-AVERAGED_PERIODS:]
+    if len(chosen) < AVERAGED_PERIODS:
+        raise WaveformError(
+            f"plateau {start:g} to {stop:g} s holds {len(chosen)} clock periods, {AVERAGED_PERIODS} needed")
+    return float(np.mean(chosen))
 
 
 def deviation_pct(levels, outputs):
@@ -52,6 +57,8 @@ def deviation_pct(levels, outputs):
         raise WaveformError("midscale level must have a level on each side")
 
     reference = (outputs[middle + 1] - outputs[middle - 1]) / (levels[middle + 1] - levels[middle - 1])
+    if not np.isfinite(reference) or reference == 0:
+        raise WaveformError("no gain about midscale")
     worst = 0.0
     for index in range(len(levels)):
         if index == middle:
@@ -62,13 +69,12 @@ def deviation_pct(levels, outputs):
 
 
 def main(folder):
-    table = read_table(Path(folder) / "sweep.txt", ["time", "v(out)", "v(vmid)", "v(vin)"])
-    time, output = check_time_axis(table["time"], table["v(out)"] - table["v(vmid)"])
-    runs = plateaus(time, table["v(vin)"])
+    edge_time, held, table = read_held(Path(folder) / "sweep.txt", ["v(vin)"])
+    runs = plateaus(table["time"], table["v(vin)"])
     if len(runs) < 3:
         raise WaveformError(f"{len(runs)} input plateaus found, the staircase has seven")
     levels = [level for level, _, _ in runs]
-    outputs = [plateau_average(time, output, stop) for _, _, stop in runs]
+    outputs = [plateau_average(edge_time, held, start, stop) for _, start, stop in runs]
     deviation, gain = deviation_pct(levels, outputs)
     print(f"deviation_pct = {deviation:.4f}")
     print(f"midscale_gain_db = {20 * math.log10(abs(gain)):.4f}")
@@ -80,5 +86,4 @@ if __name__ == "__main__":
     try:
         main(os.environ.get("SIGNOFF_DIR", "."))
     except WaveformError as error:
-        print(f"sweep_post: {error}", file=sys.stderr)
-        sys.exit(1)
+        sys.exit(f"sweep_post: {error}")

@@ -32,6 +32,7 @@ module trim_sar (
     } state_t;
 
     state_t     state;
+    logic       valid;
     logic [2:0] bit_index;
     logic [2:0] settle_count;
 
@@ -64,6 +65,7 @@ module trim_sar (
             strobe       <= 1'b0;
             busy         <= 1'b0;
             done         <= 1'b0;
+            valid        <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
@@ -75,8 +77,9 @@ module trim_sar (
                         busy         <= 1'b1;
                         done         <= 1'b0;
                     end else if (load_rise) begin
-                        code <= code_in;
-                        done <= 1'b0;
+                        code  <= code_in;
+                        done  <= 1'b0;
+                        valid <= 1'b1;
                     end
                 end
 
@@ -106,6 +109,7 @@ module trim_sar (
                         state <= IDLE;
                         busy  <= 1'b0;
                         done  <= 1'b1;
+                        valid <= 1'b1;
                     end else begin
                         state               <= SETTLE;
                         bit_index           <= bit_index - 3'd1;
@@ -121,14 +125,16 @@ module trim_sar (
     assign search = busy;
     assign cmp_en = busy;
 
-    // nulling and freeze change on the falling edge, half a period away from the
-    // rising edge at which clock_phases takes a freeze request
+    // The null controls change on the falling edge, half a period away from
+    // the rising edge at which clock_phases takes a freeze request.  The
+    // main input stays on ACT until a search or a load has given a code, so
+    // an untrimmed pedestal never reaches the null.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            nulling <= 1'b0;
+            nulling <= 1'b1;
             freeze  <= 1'b0;
         end else begin
-            nulling <= (state == NULL_PHASE);
+            nulling <= (state == NULL_PHASE) || ((state == IDLE) && !valid);
             freeze  <= (state == SETTLE) || (state == STROBE);
         end
     end

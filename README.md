@@ -28,34 +28,35 @@ OUT = VMID + (R4/R3)(1 + R2/R1)(ACT - TAP).
 
 The table gives the figures of the first cut. Each names the run that made
 it. All are from the schematic with estimated wire loads (no block is drawn
-yet), and the noise figure is a .noise estimate. Rows not yet met, and parts
-not yet built, are listed in `signoff/pending`, which CI prints.
+yet, and no figure comes from the model), and the noise figure is a .noise
+estimate. Rows not yet met, and parts not yet built, are listed in
+`signoff/pending`, which CI prints.
 
-The runs are the CI run of commit adb57cc (`signoff run signoff/readout.toml`,
-named "CI") and single-bench runs of the same benches with `signoff sim`
-(named "sim"), all at the corner given.
+"sim" names single-bench runs of this revision's benches with
+`signoff sim signoff/readout.toml BENCH --corner CORNER`, one ngspice thread
+each, made on 2026-12-22 while the revision was built; "CI" names the CI run
+recorded under "CI run" below. Corners are typical (tt, 3.3 V, 27 C, common
+mode 1.2 V), slow (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C, 0.8 V).
 
-| Row | Limit | Figure | Corner | Run | Status |
-|---|---|---|---|---|---|
-| Closed-loop gain at 100 Hz | 64.8 to 66.8 dB | 66.04 dB, 66.01 dB | typical, fast | CI ac | met; slow gives no value (operating point) |
-| Offset before trim | +-200 uV | -6.5 uV | fast | CI idle | met at fast; typical and slow transients stop at an NCLK edge |
-| Offset before trim | +-200 uV | -7.2 uV | typical | sim idle with KLU | met in that run |
-| Offset, fixed-seed mismatch | +-200 uV | -116.8 to +8.2 uV (4 of 10 samples) | typical | CI idle | 6 samples stop at an NCLK edge |
-| Supply current | 50 uA | 35.7 uA | typical | sim idle with KLU | met in that run; the CI run stops early |
-| Input noise, 1 Hz to 1 kHz | 450 nV/rtHz | 298.6 nV/rtHz (.noise estimate, folding factor sqrt(2)) | typical | CI noise | met |
-| Gain deviation | 1 % | no value | slow | CI sweep | transient stops at 0.28 ms |
-| Residual pedestal after trim | +-0.25 mV | no value | all | CI trim | time limit, about 2 h of CPU a run |
-| Trimmed gain | 64.8 to 66.8 dB | no value | all | CI trim | time limit |
-| Sine output, 100 uV at 100 Hz | 195 to 218.8 mV | no value | typical | CI sine | transient stops at 1.785 ms |
-| Phase margin, first stage | 45 deg | 88.9, 80.0 deg | typical, slow | CI loop_main | fast gives no value |
-| Phase margin, nulling loop | 45 deg | 83.6, 83.5, 83.8 deg | typical, slow, fast | CI loop_nulling | met |
-| Phase margin, autozero loop | 45 deg | 88.9, 89.0, 88.8 deg | typical, slow, fast | CI loop_autozero | met |
-| Phase margin, second stage | 45 deg | 76.8, 79.6, 76.0 deg | typical, slow, fast | CI loop_stage2 | met |
-| Phase margin, DAC reference | 45 deg | 80.2, 77.9, 82.3 deg | typical, slow, fast | CI loop_dacref | met |
-| Bias start-up | 100 us | 2.1, 2.5, 1.7 us | typical, slow, fast | CI startup | met |
+| Row | Limit | Figure (typical, slow, fast) | Run | Status |
+|---|---|---|---|---|
+| Closed-loop gain at 100 Hz | 64.8 to 66.8 dB | 66.03, 66.04, 66.00 dB | sim ac | met |
+| Offset before trim | +-200 uV | -14.2, -13.1, -12.8 uV | sim idle | met; the loops still drift by about 7 uV over the last ten periods (R23) |
+| Supply current | 50 uA | 35.7 uA (typical) | sim idle | met |
+| Input noise, 1 Hz to 1 kHz | 450 nV/rtHz | 297.9 nV/rtHz (typical; .noise estimate, folding factor sqrt(2)) | sim noise | met |
+| Gain deviation over +-1 V | 1 % | 0.34 % (slow) | sim sweep | met |
+| Sine output, 100 uV at 100 Hz | 195 to 218.8 mV | 201.2 mV (typical) | sim sine | met |
+| Residual pedestal after trim | +-0.25 mV | typical: +0.025, -0.117, -0.038 mV; slow: +0.032, no value, -0.020 mV; fast: +0.026, -0.123, -0.062 mV (pedestal -18, +5, +18 mV) | sim trim | met where a value is given; slow at +5 mV stopped in the supply ramp, before the segmented ramp (design notes 6.8) |
+| Trimmed gain | 64.8 to 66.8 dB | typical 66.15 to 66.16 dB, slow 66.05 dB, fast 66.21 dB | sim trim | met where a value is given, as the residual |
+| Phase margin, first stage | 45 deg | 82.4, 68.7, 102.3 deg | sim loop_main | met |
+| Phase margin, nulling loop | 45 deg | 83.6, 83.5, 83.8 deg | sim loop_nulling | met |
+| Phase margin, autozero loop | 45 deg | 88.9, 89.0, 88.8 deg | sim loop_autozero | met |
+| Phase margin, second stage | 45 deg | 76.8, 79.6, 76.0 deg | sim loop_stage2 | met |
+| Phase margin, DAC reference | 45 deg | 80.2, 77.9, 82.3 deg | sim loop_dacref | met |
+| Bias start-up | 100 us | 1.7 to 2.5 us over the corners | sim startup | met |
 
-Every figure is from the schematic with estimated wire loads. The Python model,
-the logic bench, the flow and the layout are not built yet.
+The Python model, the logic bench, the flow and the layout are not built
+yet.
 
 ## Commands
 
@@ -80,13 +81,13 @@ Verilog with its ngspice VPI module, Python 3 with NumPy and pytest, and
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
 
-The CI run of commit adb57cc took 43 minutes of wall time on 8 cores. Each
-of its nine trim runs was stopped by the time limit after 30 minutes of CPU
-(10 minutes times the tool's patience of 3), and the sine run stopped with
-"timestep too small" at 1.785 ms of its 12 ms. A whole trim run is estimated
-at about 2 hours of CPU from a 20 us run (about 1 s of CPU per simulated us).
-The whole-channel transients and their failures at NCLK edges are the open
-problem of this first cut (doc/design_notes.rst, section 5.9).
+### CI run
+
+The CI run of this revision is recorded here once it has run: its wall time
+on 8 cores and the CPU time of the trim and sine runs. The trim runs above
+took 449 to 497 s each and the sine run 918 s, one thread each with up to
+eight runs at once on 8 cores (sim trim and sim sine, wall time of each
+ngspice run).
 
 ## Layout of the repository
 
