@@ -119,16 +119,18 @@ if $supply_error > 1e-3
   quit 1
 end
 noise v(out) vin dec 20 1 1k
-setplot noise1
-let density_1k = inoise_spectrum[length(inoise_spectrum)-1]*1e9
-let density_10 = inoise_spectrum[20]*1e9
-echo "density_10hz_nv = $&density_10"
-echo "density_1khz_nv = $&density_1k"
-setplot noise2
+* Plot names carry a number shared by every analysis of the run, which the
+* tries above change, so the plots are taken by position: the integrated
+* noise is current after the analysis, and the spectrum is the one before.
 let average = inoise_total/sqrt(999)*1e9
 let estimate = average*1.41421356
 echo "noise_nv = $&estimate"
 echo "frozen_noise_nv = $&average"
 echo "folding_factor = 1.41421356"
+setplot previous
+let density_1k = inoise_spectrum[length(inoise_spectrum)-1]*1e9
+let density_10 = inoise_spectrum[20]*1e9
+echo "density_10hz_nv = $&density_10"
+echo "density_1khz_nv = $&density_1k"
 .endc
 .end

@@ -98,7 +98,8 @@ the supply current measured in their own testbenches at the typical corner.
        CMOS hold switches, four 2.5 pF holds
      - 5.9 uA
    * - clock_phases
-     - level shifter, non-overlapping phases with 61 to 149 ns gaps
+     - level shifters, freeze latch, non-overlapping phases with 74 to
+       158 ns gaps (CI 7d3c789 idle, fast to slow)
      - 0.15 uA
    * - second_stage
      - two-stage Miller amplifier, class-AB output, R3 = 500 k, R4 = 10 M,
@@ -128,9 +129,10 @@ revision, named in the last column, and from the CI run recorded in the
 README. The corners are typical (tt, 3.3 V, 27 C, common mode 1.2 V), slow
 (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C, 0.8 V).
 
-The characteristics are listed in the following table. "sim" is a single
-`signoff sim` run of the bench named, one ngspice thread, made on 2026-12-22
-on this revision; the README records the CI run.
+The characteristics are listed in the following table. "CI 7d3c789" is the
+CI run of commit 7d3c789 recorded in the README, and "sim" a single
+`signoff sim` run of this revision. Trim figures are for pedestals of -18,
++5 and +18 mV.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +144,7 @@ on this revision; the README records the CI run.
    * - Closed-loop gain at 100 Hz
      - 64.8 to 66.8 dB
      - 66.03, 66.04, 66.00 dB
-     - typical, slow, fast (sim ac)
+     - typical, slow, fast (CI 7d3c789 ac)
    * - First-stage peaking to 20 kHz
      - none
      - 0.38 dB
@@ -150,11 +152,15 @@ on this revision; the README records the CI run.
    * - Input-referred offset before trim
      - +-200 uV
      - -14.2, -13.1, -12.8 uV
-     - typical, slow, fast (sim idle)
+     - typical, slow, fast (CI 7d3c789 idle)
+   * - Offset, ten fixed-seed mismatch samples
+     - +-200 uV
+     - -80.7 to +138.8 uV
+     - typical (CI 7d3c789 idle)
    * - Supply current at 3.3 V, 27 C
      - 50 uA
      - 35.7 uA
-     - typical (sim idle)
+     - typical (CI 7d3c789 idle)
    * - Average input noise, 1 Hz to 1 kHz
      - 450 nV/rtHz
      - 297.9 nV/rtHz
@@ -162,28 +168,32 @@ on this revision; the README records the CI run.
    * - Gain deviation over +-1 V of output
      - 1 %
      - 0.34 %
-     - slow (sim sweep)
+     - slow (CI 7d3c789 sweep)
    * - Output for a 100 uV, 100 Hz input sine
      - 195 to 218.8 mV
      - 201.2 mV
-     - typical (sim sine)
+     - typical (CI 7d3c789 sine)
    * - Residual pedestal after trim
      - +-0.25 mV
-     - +0.025 mV (-18 mV), -0.117 mV (+5 mV)
-     - typical (sim trim)
+     - -0.123 to +0.032 mV
+     - typical, slow, fast, three pedestals each (CI 7d3c789 trim)
    * - Gain after trim
      - 64.8 to 66.8 dB
-     - 66.15 dB (-18 mV), 66.16 dB (+5 mV)
-     - typical (sim trim)
+     - 66.05 to 66.21 dB
+     - typical, slow, fast, three pedestals each (CI 7d3c789 trim)
    * - Phase margins (first stage, nulling, autozero, second stage,
        DAC reference)
      - 45 deg
      - 68.7 deg or more
-     - typical, slow, fast (sim loop benches)
+     - typical, slow, fast (CI 7d3c789 loop benches)
    * - Bias start-up after the supply ramp
      - 100 us
      - 1.7 to 2.5 us
-     - typical, slow, fast (sim startup)
+     - typical, slow, fast (CI 7d3c789 startup)
+   * - Non-overlap gaps of the phases
+     - 50 to 200 ns
+     - 74, 111, 158 ns
+     - fast, typical, slow (CI 7d3c789 idle)
    * - DAC step
      - none
      - 0.300 mV, codes 0 and 127 at -19.26 and +18.94 mV
@@ -219,8 +229,10 @@ above the code-64 tap, so that every trial sits half a step low and the
 search rounds instead of truncating. Each bit holds its trial code for eight
 NCLK periods, then the comparator is strobed on an NCLK edge, and the bit is
 kept when OUT is above VMID. A search takes 71 NCLK periods (about 5.0 ms)
-from the synchronised TRIM edge; phi2 is held off for 4.3 to 4.4 ms of it
-(sim trim, typical). SEARCH then returns low, phi2 resumes, and the residual
+from the synchronised TRIM edge; phi2 is held off for 4.375 ms of it (CI
+7d3c789 trim, every run). During that time leakage moves the aux holds by
+up to 4.3 mV at fast (85 C); the trim bench waits twelve periods after phi2
+resumes before it reads the residual. SEARCH then returns low, phi2 resumes, and the residual
 pedestal is at most half a step (0.15 mV) plus the comparator offset over
 the gain. DONE and CODE hold until the next rising edge of TRIM, a rising
 edge of LOAD, or a reset. Reset gives code 64 and precharges the four hold
@@ -238,11 +250,11 @@ search at once.
 7. Verification status
 ======================
 
-Every transient bench finishes at every corner that its row names, except
-the trim at slow (and +18 mV at typical in a run alongside others), which the
-10-minute limit of the trim bench stops; the figures above come from the runs
-named. At slow the trim run needs several times more Newton iterations for
-each time point than at typical; the cause is not found yet.
+Every transient bench finishes at every corner that its row names, and every
+row of the specification that has a bench is met on the schematic (CI run of
+commit 7d3c789, with noise from a later single-bench run). The stretch limit
+of +-100 uV on the mismatch offset is missed by one of the ten samples
+(138.8 uV).
 
 The benches, their analyses and the figures that they print are listed in
 the architecture of the channel and in signoff/readout.toml. Every row that is
@@ -251,5 +263,6 @@ signoff/pending with its reason. Not built yet are the Python model, the
 self-checking logic bench and reset test, the OpenROAD flow of trim_sar, the
 Magic layout of nulling_amp with its extracted runs, the four planted faults,
 the production trim procedure, the bench of the correction range with
-inserted main-amplifier offsets, and the runs at the crossings of the
-specification's ranges.
+inserted main-amplifier offsets, the power-up settling row, the runs from
+holds started at either end of their range, and the runs at the crossings of
+the specification's ranges.
