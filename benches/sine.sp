@@ -35,7 +35,10 @@ Xload out vmid nclk 0 sampling_load
 
 .save v(xload.sample) v(nclk) v(vmid)
 
-.option klu
+* pivrel = 0.1 as in the trim deck: with the default threshold the run at slow
+* stopped with "timestep too small" 16 ns after the NCLK edge at 3.5 ms
+* (design notes, "The sine at slow").
+.option klu pivrel=0.1
 
 .control
 set wr_vecnames
