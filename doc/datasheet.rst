@@ -99,7 +99,7 @@ the supply current measured in their own testbenches at the typical corner.
      - 5.9 uA
    * - clock_phases
      - level shifters, freeze latch, non-overlapping phases with 74 to
-       158 ns gaps (CI 9a04031 idle, fast to slow)
+       158 ns gaps (CI 327158b idle, fast to slow)
      - 0.15 uA
    * - second_stage
      - two-stage Miller amplifier, class-AB output, R3 = 500 k, R4 = 10 M,
@@ -127,8 +127,8 @@ The figures below are from the schematic with estimated wire loads. They come
 from the CI run recorded in the README, named in the last column. The corners are typical (tt, 3.3 V, 27 C, common mode 1.2 V), slow
 (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C, 0.8 V).
 
-The characteristics are listed in the following table. "CI 9a04031" is the
-CI run of commit 9a04031 recorded in the README, and "sim" a single
+The characteristics are listed in the following table. "CI 327158b" is the
+CI run of commit 327158b recorded in the README, and "sim" a single
 `signoff sim` run of this revision. Trim figures are for pedestals of -18,
 +5 and +18 mV.
 
@@ -142,56 +142,56 @@ CI run of commit 9a04031 recorded in the README, and "sim" a single
    * - Closed-loop gain at 100 Hz
      - 64.8 to 66.8 dB
      - 66.03, 66.04, 66.00 dB
-     - typical, slow, fast (CI 9a04031 ac)
+     - typical, slow, fast (CI 327158b ac)
    * - First-stage peaking to 20 kHz
      - none
      - 0.38 dB
-     - typical (CI 9a04031 ac)
+     - typical (CI 327158b ac)
    * - Input-referred offset before trim
      - +-200 uV
      - -14.2, -13.1, -12.8 uV
-     - typical, slow, fast (CI 9a04031 idle)
+     - typical, slow, fast (CI 327158b idle)
    * - Offset, ten fixed-seed mismatch samples
      - +-200 uV
      - -80.7 to +138.8 uV
-     - typical (CI 9a04031 idle)
+     - typical (CI 327158b idle)
    * - Supply current at 3.3 V, 27 C
      - 50 uA
      - 35.7 uA
-     - typical (CI 9a04031 idle)
+     - typical (CI 327158b idle)
    * - Average input noise, 1 Hz to 1 kHz
      - 450 nV/rtHz
      - 297.9 nV/rtHz
-     - typical (CI 9a04031 noise, .noise estimate)
+     - typical (CI 327158b noise, .noise estimate)
    * - Gain deviation over +-1 V of output
      - 1 %
      - 0.34 %
-     - slow (CI 9a04031 sweep)
+     - slow (CI 327158b sweep)
    * - Output for a 100 uV, 100 Hz input sine
      - 195 to 218.8 mV
      - 201.2 mV
-     - typical (CI 9a04031 sine)
+     - typical (CI 327158b sine)
    * - Residual pedestal after trim
      - +-0.25 mV
      - -0.123 to +0.032 mV
-     - typical, slow, fast, three pedestals each (CI 9a04031 trim)
+     - typical, slow, fast, three pedestals each (CI 327158b trim)
    * - Gain after trim
      - 64.8 to 66.8 dB
      - 66.05 to 66.21 dB
-     - typical, slow, fast, three pedestals each (CI 9a04031 trim)
+     - typical, slow, fast, three pedestals each (CI 327158b trim)
    * - Phase margins (first stage, nulling, autozero, second stage,
        DAC reference)
      - 45 deg
      - 68.7 deg or more
-     - typical, slow, fast (CI 9a04031 loop benches)
+     - typical, slow, fast (CI 327158b loop benches)
    * - Bias start-up after the supply ramp
      - 100 us
      - 1.7 to 2.5 us
-     - typical, slow, fast (CI 9a04031 startup)
+     - typical, slow, fast (CI 327158b startup)
    * - Non-overlap gaps of the phases
      - 50 to 200 ns
      - 74, 111, 158 ns
-     - fast, typical, slow (CI 9a04031 idle)
+     - fast, typical, slow (CI 327158b idle)
    * - DAC step
      - none
      - 0.300 mV, codes 0 and 127 at -19.26 and +18.94 mV
@@ -228,7 +228,7 @@ search rounds instead of truncating. Each bit holds its trial code for eight
 NCLK periods, then the comparator is strobed on an NCLK edge, and the bit is
 kept when OUT is above VMID. A search takes 71 NCLK periods (about 5.0 ms)
 from the synchronised TRIM edge; phi2 is held off for 4.375 ms of it (CI
-9a04031 trim, every run). During that time leakage moves the aux holds by
+327158b trim, every run). During that time leakage moves the aux holds by
 up to 4.3 mV at fast (85 C); the trim bench waits twelve periods after phi2
 resumes before it reads the residual. SEARCH then returns low, phi2 resumes, and the residual
 pedestal is at most half a step (0.15 mV) plus the comparator offset over
@@ -239,7 +239,7 @@ CODE_IN and LOAD.
 
 After RST_N rises the auto-zero loops settle from the precharged holds. In
 the idle bench the offset averaged over 1.06 to 1.41 ms after RST_N differs
-from the average over the 0.35 ms before by 6.6 to 6.9 uV (CI 9a04031 idle, all
+from the average over the 0.35 ms before by 6.6 to 6.9 uV (CI 327158b idle, all
 three corners), so the loops are still settling there, with a time constant
 of several hundred microseconds. The settling time after RST_N is not
 characterised yet (design review, R23 and N1); the trim benches start a
@@ -250,7 +250,7 @@ search at once.
 
 Every transient bench finishes at every corner that its row names, and every
 row of the specification that has a bench is met on the schematic (CI run of
-commit 9a04031). The stretch limit
+commit 327158b). The stretch limit
 of +-100 uV on the mismatch offset is missed by one of the ten samples
 (138.8 uV).
 

@@ -161,7 +161,7 @@ The findings are listed in the following table.
      - major
      - Buffered delays and long-channel phase drivers, as for R13. The gaps
        are 74, 111 and 158 ns at fast, typical and slow (CI run of commit
-       9a04031).
+       327158b).
      - idle prints points per period and both gaps at every corner;
        crossings pending
    * - R16

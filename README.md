@@ -32,7 +32,7 @@ yet, and no figure comes from the model), and the noise figure is a .noise
 estimate. Rows not yet met, and parts not yet built, are listed in
 `signoff/pending`, which CI prints.
 
-"CI 9a04031" names the CI run of commit 9a04031 (`signoff run
+"CI 327158b" names the CI run of commit 327158b (`signoff run
 signoff/readout.toml` from `.ci/run` on a fresh clone, 2026-12-22), and "sim"
 a single-bench run with `signoff sim signoff/readout.toml BENCH --corner
 CORNER`. Corners are typical (tt, 3.3 V, 27 C, common mode
@@ -41,21 +41,21 @@ Trim figures are given for pedestals of -18, +5 and +18 mV.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| Closed-loop gain at 100 Hz | 64.8 to 66.8 dB | 66.03, 66.04, 66.00 dB (typical, slow, fast) | CI 9a04031 | met |
-| Offset before trim | +-200 uV | -14.2, -13.1, -12.8 uV (typical, slow, fast) | CI 9a04031 | met; the loops still drift by about 7 uV over the last ten periods (design review R23) |
-| Offset, fixed-seed mismatch | +-200 uV | -80.7 to +138.8 uV (ten samples, typical) | CI 9a04031 | met; the stretch limit of +-100 uV is missed by sample 5 |
-| Supply current | 50 uA | 35.7 uA (typical) | CI 9a04031 | met |
-| Input noise, 1 Hz to 1 kHz | 450 nV/rtHz | 297.9 nV/rtHz (typical; .noise estimate, folding factor sqrt(2)) | CI 9a04031 | met |
-| Gain deviation over +-1 V | 1 % | 0.34 % (slow) | CI 9a04031 | met |
-| Sine output, 100 uV at 100 Hz | 195 to 218.8 mV | 201.2 mV (typical) | CI 9a04031 | met |
-| Residual pedestal after trim | +-0.25 mV | typical +0.025, -0.117, -0.038 mV; slow +0.032, -0.110, -0.020 mV; fast +0.026, -0.123, -0.062 mV | CI 9a04031 | met |
-| Trimmed gain | 64.8 to 66.8 dB | typical 66.15 to 66.16 dB, slow 66.05 dB, fast 66.21 dB | CI 9a04031 | met |
-| Phase margin, first stage | 45 deg | 82.4, 68.7, 102.3 deg | CI 9a04031 | met |
-| Phase margin, nulling loop | 45 deg | 83.6, 83.5, 83.8 deg | CI 9a04031 | met |
-| Phase margin, autozero loop | 45 deg | 88.9, 89.0, 88.8 deg | CI 9a04031 | met |
-| Phase margin, second stage | 45 deg | 76.8, 79.6, 76.0 deg | CI 9a04031 | met |
-| Phase margin, DAC reference | 45 deg | 80.2, 77.9, 82.3 deg | CI 9a04031 | met |
-| Bias start-up | 100 us | 2.1, 2.5, 1.7 us | CI 9a04031 | met |
+| Closed-loop gain at 100 Hz | 64.8 to 66.8 dB | 66.03, 66.04, 66.00 dB (typical, slow, fast) | CI 327158b | met |
+| Offset before trim | +-200 uV | -14.2, -13.1, -12.8 uV (typical, slow, fast) | CI 327158b | met; the loops still drift by about 7 uV over the last ten periods (design review R23) |
+| Offset, fixed-seed mismatch | +-200 uV | -80.7 to +138.8 uV (ten samples, typical) | CI 327158b | met; the stretch limit of +-100 uV is missed by sample 5 |
+| Supply current | 50 uA | 35.7 uA (typical) | CI 327158b | met |
+| Input noise, 1 Hz to 1 kHz | 450 nV/rtHz | 297.9 nV/rtHz (typical; .noise estimate, folding factor sqrt(2)) | CI 327158b | met |
+| Gain deviation over +-1 V | 1 % | 0.34 % (slow); 0.32 and 0.26 % at typical and fast | CI 327158b; sim sweep for typical and fast | met |
+| Sine output, 100 uV at 100 Hz | 195 to 218.8 mV | 201.2 mV (typical); 201.1 and 200.6 mV at slow and fast | CI 327158b; sim sine for slow and fast | met |
+| Residual pedestal after trim | +-0.25 mV | typical +0.025, -0.117, -0.038 mV; slow +0.032, -0.110, -0.020 mV; fast +0.026, -0.123, -0.062 mV | CI 327158b | met |
+| Trimmed gain | 64.8 to 66.8 dB | typical 66.15 to 66.16 dB, slow 66.05 dB, fast 66.21 dB | CI 327158b | met |
+| Phase margin, first stage | 45 deg | 82.4, 68.7, 102.3 deg | CI 327158b | met |
+| Phase margin, nulling loop | 45 deg | 83.6, 83.5, 83.8 deg | CI 327158b | met |
+| Phase margin, autozero loop | 45 deg | 88.9, 89.0, 88.8 deg | CI 327158b | met |
+| Phase margin, second stage | 45 deg | 76.8, 79.6, 76.0 deg | CI 327158b | met |
+| Phase margin, DAC reference | 45 deg | 80.2, 77.9, 82.3 deg | CI 327158b | met |
+| Bias start-up | 100 us | 2.1, 2.5, 1.7 us | CI 327158b | met |
 
 In the CI log, loop_main and loop_nulling carry signoff's note that an
 operating point converged only by ngspice's transient fallback. That point is
@@ -91,25 +91,26 @@ that failed is on the pending list.
 
 ### CI run
 
-The CI run of commit 9a04031 took 1909 s (32 minutes) of wall time on 8
+The CI run of commit 327158b took 1660 s (28 minutes) of wall time on 8
 cores on 2026-12-22 and ended in SIGNOFF OPEN with exit status 0: every row
-that has a bench was met, and what failed is on the pending list. The CI run
-of the commit before, 7d3c789, gave the same figures but no noise value
-(design notes 6.11) and ended in SIGNOFF FAIL. Each ngspice run has one
-thread, and up to eight ran at once; the times below are the wall times of
-the runs in the CI run of 9a04031, which the single thread makes close to
-their CPU times.
+that has a bench was met, and what failed is on the pending list. The CI runs
+of the two commits before gave the same figures (the sine 201.2106 mV before
+its deck took pivrel = 0.1); the one of 7d3c789 gave no noise value (design
+notes 6.11) and ended in SIGNOFF FAIL, the one of 9a04031 in SIGNOFF OPEN
+after 1909 s. Each ngspice run has one thread, and up to eight ran at once;
+the times below are the wall times of the runs in the CI run of 327158b,
+which the single thread makes close to their CPU times.
 
 | Bench | Runs | Time of one run | Budget (design review R14) |
 |---|---|---|---|
-| trim | 9 | 386 to 457 s | 12 minutes |
-| sine | 1 | 1119 s | 15 minutes |
-| sweep | 1 | 697 s | 15 minutes |
-| idle | 13 | 154 to 175 s | 4 minutes |
+| trim | 9 | 370 to 408 s | 12 minutes |
+| sine | 1 | 978 s | 15 minutes |
+| sweep | 1 | 587 s | 15 minutes |
+| idle | 13 | 141 to 160 s | 4 minutes |
 
-The sine run is over its budget by 24 %. signoff starts the runs in the
-order of the specification's rows, so the sine starts about thirteen minutes
-into the spec group, and its end sets the end of the CI run.
+The sine run is over its budget by 9 %. signoff starts the runs in the order
+of the specification's rows, so the sine starts about thirteen minutes into
+the spec group, and its end sets the end of the CI run.
 
 ## Layout of the repository
 
