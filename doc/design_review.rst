@@ -146,8 +146,10 @@ The findings are listed in the following table.
        inverter that holds the NOR input. The phase drivers are long-channel
        (edges of 1 to 2.3 ns). The bench strings carry a detector's
        parasitics (rs 50 ohm, cjo 0.5 pF, 2 pF column).
-     - idle, sine, sweep and trim finishing at their corners in the CI run;
-       the slow trim is still open (signoff/pending)
+     - idle, sine, sweep and trim finishing at every corner that their rows
+       name (CI run of commit 327158b), and the sine at slow and fast with
+       pivrel 0.1 (design notes 6.12); the release itself is not yet shown
+       well behaved without that setting in the trim and sine decks
    * - R14
      - The trim run cost about 1 s of CPU per simulated us, beyond CI.
      - blocking

@@ -97,7 +97,9 @@ that has a bench was met, and what failed is on the pending list. The CI runs
 of the two commits before gave the same figures (the sine 201.2106 mV before
 its deck took pivrel = 0.1); the one of 7d3c789 gave no noise value (design
 notes 6.11) and ended in SIGNOFF FAIL, the one of 9a04031 in SIGNOFF OPEN
-after 1909 s. Each ngspice run has one thread, and up to eight ran at once;
+after 1909 s. The CI run of ce11508, which moved the frozen-phase benches'
+power-up into one shared part, gave the same figures to the last digit and
+ended in SIGNOFF OPEN, exit status 0, after 1640 s. Each ngspice run has one thread, and up to eight ran at once;
 the times below are the wall times of the runs in the CI run of 327158b,
 which the single thread makes close to their CPU times.
 
@@ -117,7 +119,7 @@ the spec group, and its end sets the end of the CI run.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit file for each block, `readout.spice` on top |
-| benches/ | ngspice decks, one for each locked row's bench, and `fixture.inc` |
+| benches/ | ngspice decks, one for each locked row's bench, with the shared parts `fixture.inc`, `loop_fixture.inc`, `phi2_point.inc` and the generated `nulling_clock.inc` |
 | rtl/ | `trim_sar` and its d_cosim wrapper |
 | model/ | Python measurement code (sine fit, gain deviation) |
 | tests/ | pytest tests, with generated waveform cases in `tests/cases` |
