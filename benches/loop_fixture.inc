@@ -40,6 +40,10 @@ Razn  azn_source azn 1T noisy=0
 * amplifiers, auxp_gate the main amplifier's aux gate and auxp_drive the
 * nulling amplifier's AUXP hold.  A loop bench ties one pair and breaks the
 * other.
+* Vos inserts a main-amplifier offset of vos_mv (0 unless a run sets it), so
+* the nulling loop can be judged at the ends of its correction range.
+.param vos_mv = 0
+
 .subckt first_stage vdd vddd vss act blind out vmid vref nclk rst_n null freeze
 + code0 code1 code2 code3 code4 code5 code6 search azp azn
 + out1 fb fb_gate auxp_drive auxp_gate
@@ -58,7 +62,8 @@ Xdummy  blind vmid vss dummy_divider
 * first stage
 Xsel    act tap inp sel_act sel_tap vdd vss input_select
 Xfb     act fb out1 vss feedback_network
-Xmain   vdd vss inp fb_gate auxp_gate auxn out1 ib_main main_amp
+Vos     inp_main inp dc {vos_mv*1m}
+Xmain   vdd vss inp_main fb_gate auxp_gate auxn out1 ib_main main_amp
 Xnull   vdd vss inp fb_gate auxp_drive auxn azp azn phi1 phi1b phi2 phi2b vaux ib_null
 +       rst nulling_amp
 

@@ -1,5 +1,5 @@
 * ==========================================================================
-*  bias.spice              PTAT bias currents and 1.0 V reference
+*  bias.spice              PTAT bias currents and 1.2 V reference
 * ==========================================================================
 * Wire loads are estimated at 0.1 fF per um of route, from the floorplan
 * distance given beside each capacitor.
@@ -67,7 +67,9 @@ XPK5      ib_cmp    pc        om5       om5       sg13_hv_pmos w=8u   l=1u     a
 * --------------------------------------------------------------------------
 XPVA      ov1       pb        vdd       vdd       sg13_hv_pmos w=2u   l=8u     as=1p   ad=1p   ps=5u   pd=5u    $ 0.5 uA, copies XP2
 XPKA      vaux      pc        ov1       ov1       sg13_hv_pmos w=4u   l=1u     as=2p   ad=2p   ps=9u   pd=9u    $ same as XPC2
-XNVD      vaux      vaux      vss       vss       sg13_hv_nmos w=1.4u l=20u    as=0.7p ad=0.7p ps=3.8u pd=3.8u  $ near zero tempco at 0.5 uA, 1.0 V
+XRVA1     vaux      vaux1     vss       rppd         w=1u   l=770u                                              $ 2 x 200 k, lifts vaux by 0.2 V
+XRVA2     vaux1     vdiode    vss       rppd         w=1u   l=770u                                              $ unit of the 400 k
+XNVD      vdiode    vdiode    vss       vss       sg13_hv_nmos w=1.4u l=20u    as=0.7p ad=0.7p ps=3.8u pd=3.8u  $ near zero tempco at 0.5 uA, 1.0 V
 XCVA      vaux      vss       cap_cmim     w=30u  l=30u                                                         $ 1.35 pF for the hold-switch charge
 
 * wire loads

@@ -26,18 +26,38 @@ XPTAIL  tail   pbias  vdd    vdd    sg13_hv_pmos w=32u  l=4u  as=16p   ad=16p   
 * main pair, weak inversion and large area for gm and 1/f noise
 XPIN1   folda  inn    tail   tail   sg13_hv_pmos w=160u l=4u  as=80p   ad=80p   ps=321u  pd=321u                 ; weak inversion, 640 um2
 XPIN2   foldb  inp    tail   tail   sg13_hv_pmos w=160u l=4u  as=80p   ad=80p   ps=321u  pd=321u                 ; weak inversion, 640 um2
-* aux tail 0.6 uA
-XPATAIL atail  pbias  vdd    vdd    sg13_hv_pmos w=4.8u l=4u  as=2.4p  ad=2.4p  ps=11u   pd=11u                  ; 0.6 uA
-* aux pair, long strong-inversion devices for a wide linear range
-XPAUX1  folda  auxn   atail  atail  sg13_hv_pmos w=1u   l=30u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; W/L 1/30 sets alpha 50
-XPAUX2  foldb  auxp   atail  atail  sg13_hv_pmos w=1u   l=30u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; W/L 1/30 sets alpha 50
+* aux pair, split tails and an rppd source resistor
+* The pair must stay linear over +-0.75 V at one gate (alpha times 15 mV of
+* main offset) with its source near vdd at slow.  Split tails with a resistor
+* between the sources carry no DC drop at balance, and gm/(1 + gm R/2) then
+* follows 2/R.  R is rppd like the bias core, so alpha holds over corners.
+XPATAIL1 asrc1 pbias  vdd    vdd    sg13_hv_pmos w=4.8u l=4u  as=2.4p  ad=2.4p  ps=11u   pd=11u                  ; 0.6 uA
+XPATAIL2 asrc2 pbias  vdd    vdd    sg13_hv_pmos w=4.8u l=4u  as=2.4p  ad=2.4p  ps=11u   pd=11u                  ; 0.6 uA
+XPAUX1  folda  auxn   asrc1  asrc1  sg13_hv_pmos w=16u  l=4u  as=8p    ad=8p    ps=33u   pd=33u                  ; weak inversion, low vgs for headroom
+XPAUX2  foldb  auxp   asrc2  asrc2  sg13_hv_pmos w=16u  l=4u  as=8p    ad=8p    ps=33u   pd=33u                  ; weak inversion, low vgs for headroom
+XRA1     asrc1  ra1    vss    rppd   w=1u   l=590u                                                                   ; 16 x 153 k, 2.45 M sets alpha 50
+XRA2     ra1    ra2    vss    rppd   w=1u   l=590u
+XRA3     ra2    ra3    vss    rppd   w=1u   l=590u
+XRA4     ra3    ra4    vss    rppd   w=1u   l=590u
+XRA5     ra4    ra5    vss    rppd   w=1u   l=590u
+XRA6     ra5    ra6    vss    rppd   w=1u   l=590u
+XRA7     ra6    ra7    vss    rppd   w=1u   l=590u
+XRA8     ra7    ra8    vss    rppd   w=1u   l=590u
+XRA9     ra8    ra9    vss    rppd   w=1u   l=590u
+XRA10    ra9    ra10   vss    rppd   w=1u   l=590u
+XRA11    ra10   ra11   vss    rppd   w=1u   l=590u
+XRA12    ra11   ra12   vss    rppd   w=1u   l=590u
+XRA13    ra12   ra13   vss    rppd   w=1u   l=590u
+XRA14    ra13   ra14   vss    rppd   w=1u   l=590u
+XRA15    ra14   ra15   vss    rppd   w=1u   l=590u
+XRA16    ra15   asrc2  vss    rppd   w=1u   l=590u
 
 * --------------------------------------------------------------------------
 *  Folded cascode
 * --------------------------------------------------------------------------
 * sinks carry pair, aux and 1 uA cascode current
-XNSNK1  folda  ib     vss    vss    sg13_hv_nmos w=13u  l=20u as=6.5p  ad=6.5p  ps=27u   pd=27u                  ; 3.25 uA, long for 1/f
-XNSNK2  foldb  ib     vss    vss    sg13_hv_nmos w=13u  l=20u as=6.5p  ad=6.5p  ps=27u   pd=27u                  ; 3.25 uA, long for 1/f
+XNSNK1  folda  ib     vss    vss    sg13_hv_nmos w=14.4u l=20u as=7.2p ad=7.2p  ps=30u   pd=30u                  ; 3.6 uA, long for 1/f
+XNSNK2  foldb  ib     vss    vss    sg13_hv_nmos w=14.4u l=20u as=7.2p ad=7.2p  ps=30u   pd=30u                  ; 3.6 uA, long for 1/f
 XNCAS1  mir    casn   folda  vss    sg13_hv_nmos w=10u  l=1u  as=5p    ad=5p    ps=21u   pd=21u                  ; wide, low vgs
 XNCAS2  stage1 casn   foldb  vss    sg13_hv_nmos w=10u  l=1u  as=5p    ad=5p    ps=21u   pd=21u                  ; wide, low vgs
 * long pmos mirror for output resistance

@@ -7,9 +7,9 @@
 * --------------------------------------------------------------------------
 *  Core amplifier
 * --------------------------------------------------------------------------
-* The folded currents are mirrored 16:1 into a cascoded output, so the
-* transconductance seen by a hold capacitor is gm/16 while the input pair keeps
-* the full gm for noise.
+* The folded currents are mirrored 2:1 into a cascoded output.  The output
+* must settle each hold within its phase, because the charge that the output
+* node carries over from the other phase is otherwise learnt as offset.
 .subckt nulling_core vdd vss inp inn auxp auxn out ib
 
 * bias
@@ -20,6 +20,13 @@ XPCB    casn   pbias  vdd    vdd    sg13_hv_pmos w=4u   l=4u  as=2p    ad=2p    
 XNCB    casn   casn   vss    vss    sg13_hv_nmos w=1u   l=16u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; narrow and long, lifts casn
 XNPCB   casp   ib     vss    vss    sg13_hv_nmos w=2u   l=20u as=1p    ad=1p    ps=5u    pd=5u                   ; 0.5 uA into casp
 XPPCB   casp   casp   vdd    vdd    sg13_hv_pmos w=1u   l=40u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; long, drops casp for headroom
+* The output cascode gets its own gate, one cascode vgs plus 0.2 V, so that
+* the output reaches 0.45 V with the cascode saturated.  The fold cascodes'
+* casn sits 0.2 V higher and would put a floor near 0.6 V at fast.
+XPCL    casl   pbias  vdd    vdd    sg13_hv_pmos w=4u   l=4u  as=2p    ad=2p    ps=9u    pd=9u                   ; 0.5 uA into casl
+XNCL    casl   casl   lshift vss    sg13_hv_nmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; XNMOC's current density
+XRCL1   lshift lmid   vss    rppd   w=1u   l=770u                                                               ; 2 x 200 k, 0.2 V shift
+XRCL2   lmid   vss    vss    rppd   w=1u   l=770u                                                               ; unit of the 400 k
 
 * main pair, 2 uA tail in weak inversion
 XPTAIL  tail   pbias  vdd    vdd    sg13_hv_pmos w=16u  l=4u  as=8p    ad=8p    ps=33u   pd=33u                  ; 2 uA, 2x XPREF
@@ -36,15 +43,15 @@ XNSNK1  folda  ib     vss    vss    sg13_hv_nmos w=14.8u l=40u as=7.4p ad=7.4p  
 XNSNK2  foldb  ib     vss    vss    sg13_hv_nmos w=14.8u l=40u as=7.4p ad=7.4p  ps=31u   pd=31u                  ; 1.85 uA, area for 1/f
 XNCAS1  diodea casn   folda  vss    sg13_hv_nmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; low vgs
 XNCAS2  diodeb casn   foldb  vss    sg13_hv_nmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; low vgs
-XPDIA   diodea diodea vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; 16x output, strong inversion
-XPDIB   diodeb diodeb vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; 16x output, strong inversion
+XPDIA   diodea diodea vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; 2x output, strong inversion
+XPDIB   diodeb diodeb vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; 2x output, strong inversion
 
-* 16:1 output mirrors, long devices for low noise, cascoded for gain
-XPMA    mira   diodea vdd    vdd    sg13_hv_pmos w=1u   l=88u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; 1/16 of XPDIA, area for 1/f
-XNMA    mira   mira   vss    vss    sg13_hv_nmos w=1u   l=120u as=0.5p ad=0.5p  ps=3u    pd=3u                   ; long, low noise current
-XNMO    nout   mira   vss    vss    sg13_hv_nmos w=1u   l=120u as=0.5p ad=0.5p  ps=3u    pd=3u                   ; matches XNMA
-XNMOC   out    casn   nout   vss    sg13_hv_nmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; output cascode
-XPMO    pout   diodeb vdd    vdd    sg13_hv_pmos w=1u   l=88u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; 1/16 of XPDIB, area for 1/f
+* 2:1 output mirrors, long devices for low noise, cascoded for gain
+XPMA    mira   diodea vdd    vdd    sg13_hv_pmos w=4u   l=44u as=2p    ad=2p    ps=9u    pd=9u                   ; half of XPDIA
+XNMA    mira   mira   vss    vss    sg13_hv_nmos w=16u  l=30u as=8p    ad=8p    ps=33u   pd=33u                  ; wide for a low output floor
+XNMO    nout   mira   vss    vss    sg13_hv_nmos w=16u  l=30u as=8p    ad=8p    ps=33u   pd=33u                  ; matches XNMA
+XNMOC   out    casl   nout   vss    sg13_hv_nmos w=8u   l=2u  as=4p    ad=4p    ps=17u   pd=17u                  ; output cascode, low vgs at 1 uA
+XPMO    pout   diodeb vdd    vdd    sg13_hv_pmos w=4u   l=44u as=2p    ad=2p    ps=9u    pd=9u                   ; half of XPDIB
 XPMOC   out    casp   pout   vdd    sg13_hv_pmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; output cascode
 
 .ends nulling_core
