@@ -7,7 +7,15 @@ BENCHES := ac idle noise sweep sine trim loop_main loop_nulling loop_autozero \
            loop_stage2 loop_dacref startup
 PYTHON  ?= python3
 
-.PHONY: all test signoff pending check typical clean
+# corner crossings, outside CI, longest benches first
+CROSSINGS        := signoff/crossings/readout.toml
+CROSSING_BENCHES := trim idle loop_main loop_nulling loop_autozero loop_stage2 \
+                    loop_dacref startup
+CROSSING_RUNS    := build/crossings
+CROSSING_TABLE   := doc/crossings.rst
+TRIM_PEDESTAL_MV := 5
+
+.PHONY: all test signoff pending check typical crossings crossings-table clean
 
 all: build/trim_sar.vvp cells/pedestal_dac.spice benches/nulling_clock.inc
 
@@ -41,6 +49,29 @@ typical: all
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/readout.toml $$bench --corner typical || exit 1; \
 	done
+
+# each shortest bench at every crossing, three runs at once, one thread each
+crossings: all
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	git describe --always --dirty > $(CROSSING_RUNS)/commit
+	date +%s > $(CROSSING_RUNS)/start
+	$(PYTHON) doc/make_crossings.py jobs $(CROSSINGS) $(CROSSING_BENCHES) \
+	  > $(CROSSING_RUNS)/jobs
+	xargs -P 3 -L 1 sh -c ' \
+	  corner=$$0 bench=$$1 folder=$(CROSSING_RUNS)/$$0; \
+	  at=; [ $$bench = trim ] && at="--at pedestal_mv=$(TRIM_PEDESTAL_MV)"; \
+	  mkdir -p $$folder; echo "== $$bench at $$corner"; \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner -j 1 --samples 0 $$at \
+	    --out $$folder/$$bench > $$folder/$$bench.out 2>&1; \
+	  echo $$? > $$folder/$$bench.rc' < $(CROSSING_RUNS)/jobs
+	echo $$(( $$(date +%s) - $$(cat $(CROSSING_RUNS)/start) )) > $(CROSSING_RUNS)/seconds
+	$(MAKE) crossings-table
+
+# the table alone, from the runs already under build/crossings
+crossings-table:
+	$(PYTHON) doc/make_crossings.py table $(CROSSINGS) $(CROSSING_RUNS) \
+	  $(CROSSING_TABLE) $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build

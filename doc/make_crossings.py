@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+# ============================================================================
+#  make_crossings.py       corner-crossing runs and their table
+# ============================================================================
+"""List the crossing runs, or write doc/crossings.rst from their logs.
+
+    make_crossings.py jobs CONFIG BENCH ...
+    make_crossings.py table CONFIG RUNS OUTPUT BENCH ...
+
+Each run leaves RUNS/CORNER/BENCH.out (what `signoff sim` printed) and
+RUNS/CORNER/BENCH.rc (its exit status).  A run that is missing, failed or
+printed no number for a figure is a failure in the table.
+"""
+
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# figures shown for each bench, in column order
+FIGURES = {
+    "startup":       ["settle_us"],
+    "loop_main":     ["pm_deg"],
+    "loop_nulling":  ["pm_deg"],
+    "loop_autozero": ["pm_deg"],
+    "loop_stage2":   ["pm_deg"],
+    "loop_dacref":   ["pm_deg"],
+    "idle":          ["offset_uv", "idd_ua", "gap_12_ns", "gap_21_ns"],
+    "trim":          ["residual_mv", "gain_db", "code"],
+}
+
+BLOCKS = {
+    "startup":       "bias",
+    "loop_main":     "main_amp",
+    "loop_nulling":  "nulling_amp",
+    "loop_autozero": "nulling_amp",
+    "loop_stage2":   "second_stage",
+    "loop_dacref":   "pedestal_dac",
+    "idle":          "clock_phases",
+    "trim":          "trim_comparator",
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    low: float | None = None
+    high: float | None = None
+    unit: str = ""
+    corners: list | None = None
+
+    def applies(self, corner):
+        return self.corners is None or corner in self.corners
+
+    def margin(self, value):
+        """Distance inside the nearer limit, negative outside."""
+        margins = []
+        if self.low is not None:
+            margins.append(value - self.low)
+        if self.high is not None:
+            margins.append(self.high - value)
+        return min(margins)
+
+    @property
+    def limits(self):
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g}"
+        if self.low is not None:
+            return f"at least {self.low:g}"
+        return f"at most {self.high:g}"
+
+
+@dataclass
+class Run:
+    figures: dict = field(default_factory=dict)
+    fault: str = ""
+
+
+@dataclass
+class Cell:
+    value: float | None
+    state: str          # met, missed, failed or shown
+    note: str = ""
+
+
+# ----------------------------------------------------------------------------
+#  Configuration
+# ----------------------------------------------------------------------------
+
+def read_config(path, root=Path(".")):
+    """Corners of the file itself, and the judged rows of it and its includes."""
+    path = Path(path)
+    with open(path, "rb") as stream:
+        top = tomllib.load(stream)
+    corners = top.get("corner", [])
+    if not corners:
+        raise ConfigError(f"{path} defines no corner")
+
+    rows, seen, pending = [], set(), [path]
+    while pending:
+        current = pending.pop()
+        if current in seen:
+            continue
+        seen.add(current)
+        with open(current, "rb") as stream:
+            data = tomllib.load(stream)
+        included = data.get("include", [])
+        pending += [root / name for name in ([included] if isinstance(included, str) else included)]
+        for entry in data.get("spec", []):
+            if entry.get("stretch") or entry.get("samples"):
+                continue
+            if "min" not in entry and "max" not in entry:
+                continue
+            rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
+                            entry.get("unit", ""), entry.get("corners")))
+    return corners, rows
+
+
+def jobs(corners, benches):
+    """(corner, bench) pairs, bench by bench, so the longest benches start first."""
+    return [(corner["name"], bench) for bench in benches for corner in corners]
+
+
+# ----------------------------------------------------------------------------
+#  Run logs
+# ----------------------------------------------------------------------------
+
+def parse_run(text, bench, corner, status):
+    """Figures of one `signoff sim` run, or the reason it gives none."""
+    if status is None:
+        return Run(fault="the run did not finish (no exit status)")
+    label = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: \S+=\S+)*: (.*)$")
+    summaries = [match.group(1) for line in text.splitlines() if (match := label.match(line.strip()))]
+    if not summaries:
+        return Run(fault=f"no result line (exit status {status})")
+    if len(summaries) > 1:
+        return Run(fault="more than one result line")
+
+    pairs = summaries[0].split(", ")
+    pair = re.compile(r"^(\w+)=(\S+)$")
+    if not all(pair.match(one) for one in pairs):
+        return Run(fault=summaries[0])
+    if status not in (0, 1):
+        return Run(fault=f"exit status {status}")
+    figures = {}
+    for one in pairs:
+        name, word = pair.match(one).groups()
+        if re.fullmatch(NUMBER, word) and math.isfinite(float(word)):
+            figures[name] = float(word)
+        else:
+            figures[name] = None
+    return Run(figures=figures)
+
+
+def read_run(folder, corner, bench):
+    out = Path(folder) / corner / f"{bench}.out"
+    code = Path(folder) / corner / f"{bench}.rc"
+    if not out.exists():
+        return Run(fault="no run log")
+    status = None
+    if code.exists() and re.fullmatch(r"\d+", code.read_text().strip()):
+        status = int(code.read_text())
+    return parse_run(out.read_text(errors="replace"), bench, corner, status)
+
+
+# ----------------------------------------------------------------------------
+#  Judgement
+# ----------------------------------------------------------------------------
+
+def judge(run, bench, name, corner, rows):
+    figure = f"{bench}.{name}"
+    applying = [row for row in rows if row.figure == figure and row.applies(corner)]
+    if run.fault:
+        return Cell(None, "failed", run.fault)
+    value = run.figures.get(name)
+    if value is None:
+        word = "not a number" if name in run.figures else "not printed"
+        return Cell(None, "failed", f"{name} {word}")
+    if not applying:
+        return Cell(value, "shown")
+    missed = [row for row in applying if row.margin(value) < 0]
+    if missed:
+        return Cell(value, "missed", ", ".join(f"{row.name} {row.limits}" for row in missed))
+    return Cell(value, "met")
+
+
+def worst(cells, row):
+    """(corner, cell) with the least margin to the row; a failed run is worst of all."""
+    judged = [(corner, cell) for corner, cell in cells if cell.state != "shown"]
+    if not judged:
+        return None
+    failed = [(corner, cell) for corner, cell in judged if cell.state == "failed"]
+    if failed:
+        return failed[0]
+    return min(judged, key=lambda item: row.margin(item[1].value))
+
+
+# ----------------------------------------------------------------------------
+#  Table
+# ----------------------------------------------------------------------------
+
+def show(cell):
+    if cell.state == "failed":
+        return f"FAILED ({cell.note})"
+    text = f"{cell.value:.4g}"
+    if cell.state == "missed":
+        return f"**{text} missed**"
+    if cell.state == "shown":
+        return f"{text} (not judged)"
+    return text
+
+
+def list_table(caption, header, lines, widths=None):
+    out = [f".. list-table:: {caption}", "   :header-rows: 1"]
+    if widths:
+        out.append("   :widths: " + " ".join(str(width) for width in widths))
+    out.append("")
+    for line in [header, *lines]:
+        out.append("   * - " + str(line[0]))
+        out += [f"     - {item}" for item in line[1:]]
+    return out + [""]
+
+
+def title(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def write_table(config, folder, benches, commit="", minutes=None):
+    corners, rows = read_config(config)
+    names = [corner["name"] for corner in corners]
+    cells = {}
+    for bench in benches:
+        for corner in names:
+            run = read_run(folder, corner, bench)
+            for name in FIGURES.get(bench, []):
+                cells[bench, name, corner] = judge(run, bench, name, corner, rows)
+
+    failures = [(corner, bench, name, cell) for (bench, name, corner), cell in cells.items()
+                if cell.state in ("failed", "missed")]
+    made = f" at commit {commit}" if commit else ""
+    took = f" The runs took {minutes:.0f} minutes on three cores." if minutes else ""
+
+    text = title("Corner crossings", "=")
+    text += [".. This file is generated by `make crossings` (doc/make_crossings.py). Do not edit it.", ""]
+    text += [
+        "Each block's shortest testbench is run once at the crossings of the",
+        "specification's supply, temperature and common-mode ranges, outside CI.",
+        f"The figures below come from `make crossings`{made}, which runs",
+        "`signoff sim` on the crossing configuration with one thread a run.",
+        "The trim search is run at a pedestal of +5 mV." + took,
+        "",
+    ]
+
+    text += title("1. Crossings", "-")
+    text += ["The crossing corners are listed in the following table.", ""]
+    lines = [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+              f"{corner.get('res', 'typ')}/{corner.get('cap', 'typ')}",
+              f"{corner.get('params', {}).get('vddd', '')}", f"{corner.get('params', {}).get('vcm', '')}"]
+             for corner in corners]
+    text += list_table("Crossing corners", ["Corner", "MOS", "VDD (V)", "Temp (C)", "Res/cap",
+                                            "VDDD (V)", "VCM (V)"], lines)
+
+    text += title("2. Worst case", "-")
+    text += ["The worst value of each judged figure over the crossings is given in the",
+             "following table, against the limit of its row.", ""]
+    lines = []
+    for bench in benches:
+        for name in FIGURES.get(bench, []):
+            for row in [row for row in rows if row.figure == f"{bench}.{name}"]:
+                picked = worst([(corner, cells[bench, name, corner]) for corner in names
+                                if row.applies(corner)], row)
+                if picked is None:
+                    continue
+                corner, cell = picked
+                verdict = {"met": "met", "missed": "**missed**", "failed": "**failed**"}[cell.state]
+                value = "none" if cell.value is None else f"{cell.value:.4g}"
+                lines.append([row.name, f"{bench}.{name}", f"{row.limits} {row.unit}".strip(),
+                              value, corner, verdict])
+    text += list_table("Worst value over the crossings",
+                       ["Row", "Figure", "Limit", "Worst", "Corner", "Status"], lines)
+
+    text += title("3. Figures by block", "-")
+    text += ["The figures of every run are given by block in the following tables.",
+             "A figure whose row holds at typical only is shown and not judged.", ""]
+    for bench in benches:
+        figures = FIGURES.get(bench, [])
+        text += title(f"{BLOCKS.get(bench, bench)}, {bench}", "~")
+        lines = [[corner, *(show(cells[bench, name, corner]) for name in figures)] for corner in names]
+        text += list_table(f"{bench} at the crossings", ["Corner", *figures], lines)
+
+    text += title("4. Failures", "-")
+    if failures:
+        text += ["The runs that failed or missed a limit are listed in the following table.", ""]
+        lines = [[corner, f"{bench}.{name}", "none" if cell.value is None else f"{cell.value:.4g}",
+                  cell.note] for corner, bench, name, cell in failures]
+        text += list_table("Failed and missed figures", ["Corner", "Figure", "Value", "Reason"], lines)
+    else:
+        text += ["Every run finished and every judged figure met its limit.", ""]
+    return "\n".join(text).rstrip() + "\n", failures
+
+
+# ----------------------------------------------------------------------------
+#  Command line
+# ----------------------------------------------------------------------------
+
+def main(argv):
+    if len(argv) >= 3 and argv[0] == "jobs":
+        corners, _ = read_config(argv[1])
+        for corner, bench in jobs(corners, argv[2:]):
+            print(corner, bench)
+        return 0
+    if len(argv) >= 5 and argv[0] == "table":
+        config, folder, output, benches = argv[1], Path(argv[2]), Path(argv[3]), argv[4:]
+        commit = (folder / "commit").read_text().strip() if (folder / "commit").exists() else ""
+        minutes = None
+        if (folder / "seconds").exists():
+            minutes = float((folder / "seconds").read_text()) / 60
+        text, failures = write_table(config, folder, benches, commit, minutes)
+        output.write_text(text)
+        for corner, bench, name, cell in failures:
+            print(f"crossing {corner} {bench}.{name}: {cell.state} {cell.note}".rstrip())
+        return 1 if failures else 0
+    print(__doc__.strip().splitlines()[2], file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
