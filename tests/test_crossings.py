@@ -117,10 +117,26 @@ def test_worst_in_both_orders(row, values, corner):
     assert crossings.worst(cells[::-1], row)[0] == corner
 
 
-def test_failed_run_is_worst():
-    cells = [("a", crossings.Cell(20.0, "missed")), ("b", crossings.Cell(None, "failed", "no run log"))]
-    assert crossings.worst(cells, PHASE_MARGIN)[0] == "b"
-    assert crossings.worst(cells[::-1], PHASE_MARGIN)[0] == "b"
+def test_failed_run_fails_the_row():
+    cells = [("a", crossings.Cell(60.0, "met")), ("b", crossings.Cell(None, "failed", "no run log"))]
+    for order in (cells, cells[::-1]):
+        assert crossings.worst(order, PHASE_MARGIN)[0] == "a"
+        assert crossings.verdict(order, PHASE_MARGIN) == "failed"
+
+
+def test_missed_value_misses_the_row():
+    cells = [("a", crossings.Cell(60.0, "met")), ("b", crossings.Cell(40.0, "missed"))]
+    for order in (cells, cells[::-1]):
+        assert crossings.verdict(order, PHASE_MARGIN) == "missed"
+
+
+def test_row_with_no_run_fails():
+    assert crossings.verdict([], PHASE_MARGIN) == "failed"
+
+
+def test_log_path_is_left_out_of_the_reason():
+    fault = "ngspice: Timestep too small; see build/crossings/a/trim/run.log"
+    assert crossings.reason(fault) == "ngspice: Timestep too small"
 
 
 # ----------------------------------------------------------------------------
@@ -151,5 +167,13 @@ def test_table_marks_every_failure(tmp_path, monkeypatch):
     write_run(runs, "a", "loop_main", "loop_main a: pm_deg=62.5\n")
     write_run(runs, "b", "loop_main", "loop_main b: pm_deg=38.25\n", status=1)
     text, failures = crossings.write_table("crossings.toml", runs, ["loop_main"])
-    assert [(corner, cell.state) for corner, _, _, cell in failures] == [("b", "missed"), ("c", "failed")]
-    assert "62.5" in text and "**38.25 missed**" in text and "FAILED (no run log)" in text
+    assert [(corner, bench) for corner, bench, _, _ in failures] == [("b", "loop_main"), ("c", "loop_main")]
+    assert "38.25 against pm_main at least 45" in failures[0][3]
+    assert failures[1][3] == "no run log"
+    assert "62.5" in text and "**38.25 missed**" in text and "**failed**" in text
+
+
+def test_typical_only_figure_is_marked():
+    assert crossings.unjudged(ROWS, "idle.idd_ua", ["a", "b"])
+    assert not crossings.unjudged(ROWS, "idle.offset_uv", ["a", "b"])
+    assert not crossings.unjudged(ROWS, "trim.code", ["a", "b"])
