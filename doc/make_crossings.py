@@ -145,7 +145,8 @@ def parse_run(text, bench, corner, status):
     if len(summaries) > 1:
         return Run(fault="more than one result line")
 
-    pairs = summaries[0].split(", ")
+    # signoff prints 30 figures at most and then "and N more"
+    pairs = re.sub(r" and \d+ more$", "", summaries[0]).split(", ")
     pair = re.compile(r"^(\w+)=(\S+)$")
     if not all(pair.match(one) for one in pairs):
         return Run(fault=summaries[0])

@@ -43,6 +43,13 @@ def test_condition_in_label_is_read():
     assert run.figures == {"residual_mv": -0.0712, "gain_db": 65.93, "code": 82}
 
 
+def test_figure_past_a_cut_line_fails():
+    text = "idle x: offset_uv=-12.5, idd_ua=30.1 and 2 more\n"
+    run = crossings.parse_run(text, "idle", "x", 0)
+    assert crossings.judge(run, "idle", "idd_ua", "x", ROWS).value == pytest.approx(30.1)
+    assert crossings.judge(run, "idle", "gap_12_ns", "x", ROWS).state == "failed"
+
+
 def test_other_corner_is_not_taken():
     text = "loop_main ss_cold_3v0_cm1v6: pm_deg=78.958\n"
     run = crossings.parse_run(text, "loop_main", "ss_cold_3v0", 0)
