@@ -6,10 +6,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac idle noise sweep sine trim loop_main loop_nulling loop_autozero \
            loop_stage2 loop_dacref startup
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test signoff pending check typical clean
+.PHONY: all layout picture test signoff pending check typical clean
 
-all: build/trim_sar.vvp cells/pedestal_dac.spice benches/nulling_clock.inc
+all: build/trim_sar.vvp cells/pedestal_dac.spice benches/nulling_clock.inc layout
+
+layout: build/layout/nulling_amp.gds
+
+# Magic writes its generated cells beside the GDS, so it runs in build/layout.
+build/layout/nulling_amp.gds: layout/nulling_amp.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nulling_amp.tcl > magic.log 2>&1 \
+	  || { cat magic.log; exit 1; }
+	grep -q "Total DRC errors found: 0" build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+	test -s $@
 
 cells/pedestal_dac.spice: cells/make_pedestal_dac.py
 	$(PYTHON) cells/make_pedestal_dac.py $@

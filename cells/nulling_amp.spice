@@ -1,8 +1,7 @@
 * ==========================================================================
 *  nulling_amp.spice       CTAZ nulling amplifier with hold switches
 * ==========================================================================
-* Wire loads are estimated at 0.1 fF per um of route, from the floorplan
-* distance given beside each capacitor.
+* The wire loads come from the extracted layout (layout/nulling_amp.tcl).
 
 * --------------------------------------------------------------------------
 *  Core amplifier
@@ -89,16 +88,14 @@ XNRAXP  vaux   rst    auxp   vss    sg13_hv_nmos w=1u   l=0.45u as=0.5p  ad=0.5p
 XNRAXN  vaux   rst    auxn   vss    sg13_hv_nmos w=1u   l=0.45u as=0.5p  ad=0.5p  ps=3u    pd=3u                 ; 1.0 V to 2.5 pF well inside reset
 
 * hold capacitors, 2.5 pF each
-XCAUXP  auxp   vss    cap_cmim w=41u l=41u                                                                       ; 2.5 pF
-XCAUXN  auxn   vss    cap_cmim w=41u l=41u                                                                       ; 2.5 pF
-XCAZP   azp    vss    cap_cmim w=41u l=41u                                                                       ; 2.5 pF
-XCAZN   azn    vss    cap_cmim w=41u l=41u                                                                       ; 2.5 pF
-
-* wire loads
-Cw_nout     nout     vss 20f  $ 200 um, core output to the four hold switches
-Cw_sense    sense    vss 10f  $ 100 um, input switches to the core
-Cw_auxp     auxp     vss 30f  $ 300 um, hold to the main aux gate
-Cw_auxn     auxn     vss 30f  $ 300 um, hold to the main aux gate
-Cw_azp      azp      vss 5f   $ 50 um, hold to the own aux gate
-Cw_azn      azn      vss 5f   $ 50 um, hold to the own aux gate
+* Each hold is two 29 um squares in parallel, because Magic's generator draws
+* no side over 30 um.  They give the 41 um square's capacitance within 0.2 %.
+XCAUXP1 auxp   vss    cap_cmim w=29u l=29u                                                                       ; 1.27 pF, half of the hold
+XCAUXP2 auxp   vss    cap_cmim w=29u l=29u                                                                       ; 1.27 pF, half of the hold
+XCAUXN1 auxn   vss    cap_cmim w=29u l=29u                                                                       ; 1.27 pF, half of the hold
+XCAUXN2 auxn   vss    cap_cmim w=29u l=29u                                                                       ; 1.27 pF, half of the hold
+XCAZP1  azp    vss    cap_cmim w=29u l=29u                                                                       ; 1.27 pF, half of the hold
+XCAZP2  azp    vss    cap_cmim w=29u l=29u                                                                       ; 1.27 pF, half of the hold
+XCAZN1  azn    vss    cap_cmim w=29u l=29u                                                                       ; 1.27 pF, half of the hold
+XCAZN2  azn    vss    cap_cmim w=29u l=29u                                                                       ; 1.27 pF, half of the hold
 .ends nulling_amp

@@ -1,0 +1,491 @@
+# =============================================================================
+#  nulling_amp.tcl              Magic layout of the nulling amplifier
+# =============================================================================
+# Runs in Magic's batch mode from the output folder, with the kit's magicrc,
+# and writes nulling_amp.gds there (see the Makefile's layout target).
+
+# -----------------------------------------------------------------------------
+#  Device sizes
+# -----------------------------------------------------------------------------
+# type, finger width (um), length (um), fingers.  The drawn width is w * nf,
+# which must equal the schematic's w.
+
+array set size {
+    XNREF    {n  4     20    1}
+    XNPB     {n  4     20    1}
+    XPREF    {p  8     4     1}
+    XPCB     {p  4     4     1}
+    XNCB     {n  1     16    1}
+    XNPCB    {n  2     20    1}
+    XPPCB    {p  1     40    1}
+    XPTAIL   {p  8     4     2}
+    XPIN     {p  10    4     18}
+    XPATAIL  {p  1     4     1}
+    XPAUX    {p  1     40    2}
+    XNSNK1   {n  7.4   40    2}
+    XNSNK2   {n  7.4   40    2}
+    XNCAS1   {n  4     2     1}
+    XNCAS2   {n  4     2     1}
+    XPDIA    {p  8     44    1}
+    XPDIB    {p  8     44    1}
+    XPMA     {p  1     88    1}
+    XNMA     {n  1     120   1}
+    XNMO     {n  1     120   1}
+    XNMOC    {n  4     2     1}
+    XPMO     {p  1     88    1}
+    XPMOC    {p  4     2     1}
+    NSW      {n  1     0.45  1}
+    PSW      {p  1     0.4   1}
+    NDUM     {n  0.5   0.45  1}
+    PDUM     {p  0.5   0.4   1}
+    XNR      {n  1     0.45  1}
+}
+
+# hold capacitor units, two in parallel for each 2.5 pF hold
+set cap_side 29.0
+
+# -----------------------------------------------------------------------------
+#  Grid
+# -----------------------------------------------------------------------------
+
+set wire        0.3
+set stub        0.2
+set via_box     0.2
+set track_pitch 0.8
+set spine_pitch 1.2
+set device_gap  4.0
+set row_margin  1.5
+set cap_gap     2.0
+
+# Single-finger strips are stubbed 0.03 um outward, clear of the lower gate pad.
+set offset      0.03
+
+# Spines sit left of the rows for the nets named here and right for the rest.
+set left_spines {vss azp}
+
+# -----------------------------------------------------------------------------
+#  Drawing helpers
+# -----------------------------------------------------------------------------
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc paint_via {layer x y half} {
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc vertical {layer x y1 y2 {width ""}} {
+    if {$width eq ""} {set width $::wire}
+    set half [expr {$width / 2.0}]
+    paint_box $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc horizontal {layer y x1 x2} {
+    set half [expr {$::wire / 2.0}]
+    paint_box $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+# Labels, bounding box and grid of a generated cell, read from its .mag file
+proc read_cell {def} {
+    writeall force $def
+    set file [open $def.mag]
+    set text [read $file]
+    close $file
+    set unit 0.01
+    set labels [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set unit [expr {0.01 * $a / $b}]
+        } elseif {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> x y name]} {
+            dict set labels $name [list $x $y]
+        } elseif {[regexp {^string FIXED_BBOX (.*)} $line -> bbox]} {
+            set fixed $bbox
+        }
+    }
+    set scaled [dict create]
+    dict for {name point} $labels {
+        dict set scaled $name [list [expr {[lindex $point 0] * $unit}] \
+            [expr {[lindex $point 1] * $unit}]]
+    }
+    set box {}
+    foreach value $fixed {lappend box [expr {$value * $unit}]}
+    return [list $scaled $box]
+}
+
+# One generated cell per size, reused for every device of that size
+array set made {}
+proc device_cell {key} {
+    global size made
+    lassign $size($key) type w l nf
+    set id "$type $w $l $nf"
+    if {[info exists made($id)]} {return $made($id)}
+    set generator [expr {$type eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator scratch w $w l $l nf $nf m 1 \
+        guard 1 doports 1 topc 1 botc 1 viagl 100 viagate 50
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+    lassign [read_cell $def] labels bbox
+    if {$nf == 1} {
+        set first [dict get $labels D]
+        set pitch [expr {[lindex [dict get $labels S] 0] - [lindex $first 0]}]
+        set gate_y [lindex [dict get $labels G] 1]
+    } else {
+        set first [dict get $labels D0]
+        set pitch [expr {[lindex [dict get $labels S1] 0] - [lindex $first 0]}]
+        set gate_y [lindex [dict get $labels G0] 1]
+    }
+    set made($id) [list $def $bbox [lindex $first 0] [lindex $first 1] $pitch $gate_y $nf]
+    return $made($id)
+}
+
+# -----------------------------------------------------------------------------
+#  Rows
+# -----------------------------------------------------------------------------
+# Each entry: size key, nets of the diffusion strips from left to right, nets
+# of the gates from left to right, bulk net.  Strips and gates reach metal3
+# tracks through metal2 stubs, gates in the channel above the row and
+# diffusions and bulk in the channel below it.
+
+# Hold switch of cells/nulling_amp.spice, drawn mirrored on the right half
+proc hold_switch {a b on onb mirror} {
+    set devices [list \
+        [list NSW  [list $a $b] [list $on]  vss] \
+        [list NDUM [list $b $b] [list $onb] vss] \
+        [list PSW  [list $a $b] [list $onb] vdd] \
+        [list PDUM [list $b $b] [list $on]  vdd]]
+    if {!$mirror} {return $devices}
+    set flipped {}
+    foreach device [lreverse $devices] {
+        lassign $device key strips gates bulk
+        lappend flipped [list $key [lreverse $strips] $gates $bulk]
+    }
+    return $flipped
+}
+
+# main pair: dummy, ABBAABBA by finger pairs, dummy; A is XPIN1, B is XPIN2.
+# The dummies are shorted to tail, so LVS drops them.
+set pair_strips {tail tail}
+set pair_gates  {tail}
+foreach side {A B B A A B B A} {
+    if {$side eq "A"} {
+        lappend pair_strips folda tail
+        lappend pair_gates inn inn
+    } else {
+        lappend pair_strips foldb tail
+        lappend pair_gates sense sense
+    }
+}
+set pair_strips [lreplace $pair_strips end end]
+lappend pair_strips tail tail
+lappend pair_gates tail
+
+set switch_row [concat \
+    [list [list XNR {vaux azp} rst vss]] \
+    [hold_switch vaux azp phi1 phi1b 0] \
+    [list [list XNR {vaux auxp} rst vss]] \
+    [hold_switch nout auxp phi2 phi2b 0] \
+    [hold_switch inn sense phi1 phi1b 0] \
+    [hold_switch inp sense phi2 phi2b 1] \
+    [hold_switch vaux auxn phi2 phi2b 1] \
+    [list [list XNR {auxn vaux} rst vss]] \
+    [hold_switch nout azn phi1 phi1b 1] \
+    [list [list XNR {azn vaux} rst vss]]]
+
+set rows [list \
+    [list switches {} $switch_row] \
+    [list mirrors {} [list \
+        {XPMA  {mira vdd}   diodea vdd} \
+        {XPDIA {diodea vdd} diodea vdd} \
+        {XPDIB {vdd diodeb} diodeb vdd} \
+        {XPMO  {vdd pout}   diodeb vdd}]] \
+    [list pair 2 [list \
+        {XPPCB  {casp vdd}      casp          vdd} \
+        {XPTAIL {tail vdd tail} {pbias pbias} vdd} \
+        [list XPIN $pair_strips $pair_gates tail] \
+        {XPREF  {pbias vdd}     pbias         vdd} \
+        {XPCB   {casn vdd}      pbias         vdd}]] \
+    [list aux 1 [list \
+        {XPATAIL {atail vdd}         pbias     vdd} \
+        {XPAUX   {folda atail foldb} {azn azp} atail} \
+        {XPMOC   {nout pout}         casp      vdd}]] \
+    [list sinks {} [list \
+        {XNREF  {ib vss}          ib       vss} \
+        {XNPB   {pbias vss}       ib       vss} \
+        {XNSNK1 {folda vss folda} {ib ib}  vss} \
+        {XNCAS1 {diodea folda}    casn     vss} \
+        {XNCAS2 {foldb diodeb}    casn     vss} \
+        {XNSNK2 {foldb vss foldb} {ib ib}  vss} \
+        {XNPCB  {vss casp}        ib       vss} \
+        {XNCB   {vss casn}        casn     vss} \
+        {XNMOC  {nmir nout}       casn     vss}]] \
+    [list output {} [list \
+        {XNMA {mira vss} mira vss} \
+        {XNMO {vss nmir} mira vss}]]]
+
+# -----------------------------------------------------------------------------
+#  Top cell
+# -----------------------------------------------------------------------------
+
+load nulling_amp
+tech unlock *
+
+# channel -> list of {net x} stub ends and drops; placed rows in order
+array set channel_ends {}
+set channels {}
+
+proc add_end {channel net x} {
+    global channel_ends
+    lappend channel_ends($channel) [list $net $x]
+}
+
+# Metal2 from a terminal to its track, ending 0.05 um past the via
+proc stub {channel net x y} {
+    global track_y stub via_box
+    set track [dict get $track_y $channel $net]
+    set end [expr {$track + ($track < $y ? -0.05 : 0.05)}]
+    vertical metal2 $x $y $end $stub
+    paint_via via2 $x $track [expr {$via_box / 2.0}]
+    add_end $channel $net $x
+}
+
+# -----------------------------------------------------------------------------
+#  Hold capacitors
+# -----------------------------------------------------------------------------
+# Mirrored about x = 0, which is also the axis of both aux pairs, so each
+# pair's two holds see the same phase-line coupling.
+
+set cap_def ""
+set cap_nets {azp azp auxp auxp auxn auxn azn azn}
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim scratch w $cap_side l $cap_side
+set cap_def [instance list celldef scratch]
+select cell scratch
+delete
+lassign [read_cell $cap_def] cap_labels cap_box
+set cap_half [expr {[lindex $cap_box 2]}]
+set cap_pitch [expr {2 * $cap_half + $cap_gap}]
+set cap_count [llength $cap_nets]
+set cap_drops {}
+set plate_top [expr {$cap_half + 2.0}]
+
+for {set index 0} {$index < $cap_count} {incr index} {
+    set x [expr {($index - ($cap_count - 1) / 2.0) * $cap_pitch}]
+    getcell $cap_def child 0 0 parent ${x}um 0um
+
+    # top plate down to metal4, clear of the bottom plate
+    paint_box metal6 [expr {$x - 0.9}] [expr {-$cap_half + 2.0}] \
+        [expr {$x + 0.9}] [expr {-$cap_half - 2.5}]
+    paint_via via5 $x [expr {-$cap_half - 1.6}] 0.5
+    paint_box metal5 [expr {$x - 0.5}] [expr {-$cap_half - 2.1}] \
+        [expr {$x + 0.5}] [expr {-$cap_half - 3.5}]
+    paint_via via4 $x [expr {-$cap_half - 3.2}] 0.1
+    lappend cap_drops [list [lindex $cap_nets $index] $x [expr {-$cap_half - 3.2}]]
+
+    # bottom plates joined above the row
+    paint_box metal5 [expr {$x - $cap_half}] [expr {$cap_half - 0.5}] \
+        [expr {$x + $cap_half}] $plate_top
+}
+set cap_left [expr {-($cap_count / 2.0) * $cap_pitch}]
+set cap_right [expr {-$cap_left}]
+paint_box metal5 [expr {$cap_left + $cap_gap / 2.0}] [expr {$plate_top - 2.0}] \
+    [expr {$cap_right - $cap_gap / 2.0}] $plate_top
+
+# -----------------------------------------------------------------------------
+#  Device rows
+# -----------------------------------------------------------------------------
+
+set y_cursor [expr {-$cap_half - 6.0}]
+set row_extent 0
+
+foreach row $rows {
+    lassign $row row_name anchor devices
+
+    # horizontal placement, centred on the anchor device or on the row
+    set x 0
+    set placed {}
+    set height 0
+    foreach device $devices {
+        lassign $device key strips gates bulk
+        set cell [device_cell $key]
+        lassign $cell def bbox
+        set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        set height [expr {max($height, [lindex $bbox 3] - [lindex $bbox 1])}]
+        lappend placed [list $x $device $cell]
+        set x [expr {$x + $width + $device_gap}]
+    }
+    set row_width [expr {$x - $device_gap}]
+    if {$anchor eq ""} {
+        set shift [expr {-$row_width / 2.0}]
+    } else {
+        lassign [lindex $placed $anchor] anchor_x anchor_device anchor_cell
+        set anchor_box [lindex $anchor_cell 1]
+        set shift [expr {-$anchor_x - ([lindex $anchor_box 2] - [lindex $anchor_box 0]) / 2.0}]
+    }
+
+    # gate channel above the row, diffusion channel below it
+    set gate_nets {}
+    set diff_nets {}
+    foreach item $placed {
+        lassign [lindex $item 1] key strips gates bulk
+        foreach net $gates {if {$net ni $gate_nets} {lappend gate_nets $net}}
+        foreach net [concat $strips $bulk] {if {$net ni $diff_nets} {lappend diff_nets $net}}
+    }
+    set gate_channel "$row_name.gates"
+    set diff_channel "$row_name.diffusions"
+    set gate_top $y_cursor
+    set gate_height [expr {[llength $gate_nets] * $track_pitch + $track_pitch}]
+    set row_top [expr {$gate_top - $gate_height - $row_margin}]
+    set row_bottom [expr {$row_top - $height}]
+    set diff_top [expr {$row_bottom - $row_margin}]
+    set diff_height [expr {[llength $diff_nets] * $track_pitch + $track_pitch}]
+    set y_cursor [expr {$diff_top - $diff_height}]
+
+    set index 0
+    foreach net $gate_nets {
+        dict set track_y $gate_channel $net [expr {$gate_top - $track_pitch * (1 + $index)}]
+        incr index
+    }
+    set index 0
+    foreach net $diff_nets {
+        dict set track_y $diff_channel $net [expr {$diff_top - $track_pitch * (1 + $index)}]
+        incr index
+    }
+    lappend channels $gate_channel $diff_channel
+
+    foreach item $placed {
+        lassign $item left device cell
+        lassign $device key strips gates bulk
+        lassign $cell def bbox strip_x strip_y pitch gate_y nf
+        set origin_x [expr {$left + $shift - [lindex $bbox 0]}]
+        set origin_y [expr {$row_bottom - [lindex $bbox 1]}]
+        set row_extent [expr {max($row_extent, abs($left + $shift), \
+            abs($origin_x + [lindex $bbox 2]))}]
+        getcell $def child 0 0 parent ${origin_x}um ${origin_y}um
+        if {[llength $strips] != $nf + 1 || [llength $gates] != $nf} {
+            error "$key: [llength $strips] strips and [llength $gates] gates for $nf fingers"
+        }
+
+        # diffusion strips and bulk down, gates up
+        set index 0
+        foreach net $strips {
+            set x [expr {$origin_x + $strip_x + $index * $pitch}]
+            if {$nf == 1} {set x [expr {$x + ($index == 0 ? -$offset : $offset)}]}
+            stub $diff_channel $net $x [expr {$origin_y + $strip_y}]
+            incr index
+        }
+        stub $diff_channel $bulk [expr {$origin_x + [lindex $bbox 0]}] $origin_y
+        set index 0
+        foreach net $gates {
+            set x [expr {$origin_x + $strip_x + ($index + 0.5) * $pitch}]
+            stub $gate_channel $net $x [expr {$origin_y + $gate_y}]
+            paint_box metal2 [expr {$x - $stub / 2.0}] [expr {$origin_y - $gate_y}] \
+                [expr {$x + $stub / 2.0}] [expr {$origin_y - $gate_y - 0.6}]
+            incr index
+        }
+    }
+}
+
+# capacitor drops in metal4 to the switch row's diffusion channel
+foreach drop $cap_drops {
+    lassign $drop net x y
+    set track [dict get $track_y switches.diffusions $net]
+    vertical metal4 $x $y $track
+    paint_via via3 $x $track [expr {$via_box / 2.0}]
+    add_end switches.diffusions $net $x
+}
+
+# -----------------------------------------------------------------------------
+#  Tracks and spines
+# -----------------------------------------------------------------------------
+# A net on more than one channel gets a metal4 spine beside the rows.
+
+set extent [expr {max($row_extent, $cap_right) + 3.0}]
+array set uses {}
+foreach channel $channels {
+    if {![info exists channel_ends($channel)]} {continue}
+    foreach end $channel_ends($channel) {
+        set net [lindex $end 0]
+        if {![info exists uses($net)] || $channel ni $uses($net)} {
+            lappend uses($net) $channel
+        }
+    }
+}
+set left_count 0
+set right_count 0
+array set spine_x {}
+foreach net [lsort [array names uses]] {
+    if {[llength $uses($net)] < 2 && $net ne "vss"} {continue}
+    if {$net in $left_spines} {
+        set spine_x($net) [expr {-$extent - $left_count * $spine_pitch}]
+        incr left_count
+    } else {
+        set spine_x($net) [expr {$extent + $right_count * $spine_pitch}]
+        incr right_count
+    }
+}
+
+array set spine_span {}
+foreach channel $channels {
+    if {![info exists channel_ends($channel)]} {continue}
+    foreach net [dict keys [dict get $track_y $channel]] {
+        set xs {}
+        foreach end $channel_ends($channel) {
+            if {[lindex $end 0] eq $net} {lappend xs [lindex $end 1]}
+        }
+        set y [dict get $track_y $channel $net]
+        if {[info exists spine_x($net)]} {
+            lappend xs $spine_x($net)
+            paint_via via3 $spine_x($net) $y [expr {$via_box / 2.0}]
+            lappend spine_span($net) $y
+        }
+        horizontal metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        if {![info exists port_at($net)]} {
+            set port_at($net) [list [tcl::mathfunc::min {*}$xs] $y]
+        }
+    }
+}
+
+# capacitor bottom plates to the vss spine
+horizontal metal5 [expr {$plate_top - 1.0}] $spine_x(vss) [expr {$cap_left + $cap_gap}]
+paint_box metal5 [expr {$spine_x(vss) - 0.5}] [expr {$plate_top - 2.0}] \
+    [expr {$spine_x(vss) + 0.5}] $plate_top
+paint_via via4 $spine_x(vss) [expr {$plate_top - 1.0}] 0.1
+lappend spine_span(vss) [expr {$plate_top - 1.0}]
+
+foreach net [array names spine_x] {
+    set ys $spine_span($net)
+    vertical metal4 $spine_x($net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# -----------------------------------------------------------------------------
+#  Ports
+# -----------------------------------------------------------------------------
+
+set ports {vdd vss inp inn auxp auxn azp azn phi1 phi1b phi2 phi2b vaux ib rst}
+set index 1
+foreach net $ports {
+    lassign $port_at($net) x y
+    horizontal metal3 $y [expr {$x - 1.0}] $x
+    set x [expr {$x - 0.8}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+# -----------------------------------------------------------------------------
+#  Output
+# -----------------------------------------------------------------------------
+
+select top cell
+drc catchup
+catch {puts "Magic DRC count: [drc count total]"}
+gds write nulling_amp.gds
+quit -noprompt
