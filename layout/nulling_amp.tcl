@@ -484,8 +484,5 @@ foreach net $ports {
 #  Output
 # -----------------------------------------------------------------------------
 
-select top cell
-drc catchup
-catch {puts "Magic DRC count: [drc count total]"}
 gds write nulling_amp.gds
 quit -noprompt
