@@ -5,9 +5,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac idle noise sweep sine trim loop_main loop_nulling loop_autozero \
            loop_stage2 loop_dacref startup
-PYTHON  ?= python3
-PDK_ROOT ?= /opt/pdk
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT   ?= /opt/pdk
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all layout picture test signoff pending check typical clean
 
@@ -22,6 +23,12 @@ build/layout/nulling_amp.gds: layout/nulling_amp.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nulling_amp.tcl > magic.log 2>&1 \
 	  || { cat magic.log; exit 1; }
 	test -s $@
+
+# layout picture for the documents, committed with its generator
+picture: doc/nulling_amp_layout.png
+
+doc/nulling_amp_layout.png: layout/draw_picture.py build/layout/nulling_amp.gds
+	$(PYTHON_EXE) layout/draw_picture.py build/layout/nulling_amp.gds $@
 
 cells/pedestal_dac.spice: cells/make_pedestal_dac.py
 	$(PYTHON) cells/make_pedestal_dac.py $@

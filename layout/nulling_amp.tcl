@@ -182,8 +182,7 @@ foreach side {A B B A A B B A} {
         lappend pair_gates sense sense
     }
 }
-set pair_strips [lreplace $pair_strips end end]
-lappend pair_strips tail tail
+lappend pair_strips tail
 lappend pair_gates tail
 
 set switch_row [concat \
