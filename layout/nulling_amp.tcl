@@ -2,13 +2,18 @@
 #  nulling_amp.tcl              Magic layout of the nulling amplifier
 # =============================================================================
 # Runs in Magic's batch mode from the output folder, with the kit's magicrc,
-# and writes nulling_amp.gds there (see the Makefile's layout target).
+# and writes nulling_amp.gds there (see the Makefile's layout target).  The
+# generator's lower gate contact stays on (botc 1), because without it the
+# guard ring comes too close to the gate (HV FET spacing to tap).
 
 # -----------------------------------------------------------------------------
 #  Device sizes
 # -----------------------------------------------------------------------------
-# type, finger width (um), length (um), fingers.  The drawn width is w * nf,
-# which must equal the schematic's w.
+# type, finger width (um), length (um), fingers.  The drawn width of each
+# device (w times its fingers) must equal the schematic's w, since LVS merges
+# the fingers.  XPIN holds both main-pair devices, eight fingers each, and a
+# dummy finger at either end; XPAUX holds both aux-pair devices.  The hold
+# switches (NSW, PSW, NDUM, PDUM) and the reset switches (XNR) are sized once.
 
 array set size {
     XNREF    {n  4     20    1}
