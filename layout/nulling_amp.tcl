@@ -190,6 +190,8 @@ foreach side {A B B A A B B A} {
 lappend pair_strips tail
 lappend pair_gates tail
 
+# The switch row is mirrored about the same axis, so phi1, phi1b, phi2 and
+# phi2b pass the switches of each pair of holds at the same lengths.
 set switch_row [concat \
     [list [list XNR {vaux azp} rst vss]] \
     [hold_switch vaux azp phi1 phi1b 0] \
@@ -262,10 +264,9 @@ proc stub {channel net x y} {
 # -----------------------------------------------------------------------------
 #  Hold capacitors
 # -----------------------------------------------------------------------------
-# Mirrored about x = 0, which is also the axis of both aux pairs, so each
-# pair's two holds see the same phase-line coupling.
+# Mirrored about x = 0, the axis of the aux pair XPAUX, so the two holds of
+# each aux pair see the same coupling to the phase lines.
 
-set cap_def ""
 set cap_nets {azp azp auxp auxp auxn auxn azn azn}
 box values 0 0 0 0
 magic::gencell sg13g2::cap_cmim scratch w $cap_side l $cap_side
