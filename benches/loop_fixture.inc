@@ -5,13 +5,13 @@
 * ----------------------------------------------------------------------------
 *  Power-up
 * ----------------------------------------------------------------------------
-* VDD and VDDD ramp from 0 in 10 us and RST_N is released at 30 us.  Each
+* VDD and VDDD ramp from 0 in 10 us (ramp) and RST_N is released at 30 us.  Each
 * source gives its final value as DC as well, so the analyses that follow
 * the power-up transient see the supplies up and the reset released.
-.subckt power_up vdd vddd rst_n vss
-Vdd   vdd_source  vss dc {vdd}  pwl(0 0 10u {vdd})
+.subckt power_up vdd vddd rst_n vss ramp=10u
+Vdd   vdd_source  vss dc {vdd}  pwl(0 0 {ramp} {vdd})
 Rdd   vdd_source  vdd  1
-Vddd  vddd_source vss dc {vddd} pwl(0 0 10u {vddd})
+Vddd  vddd_source vss dc {vddd} pwl(0 0 {ramp} {vddd})
 Rddd  vddd_source vddd 1
 Vrst  rst_source  vss dc {vddd} pwl(0 0 30u 0 30.005u {vddd})
 Rrst  rst_source  rst_n 1k

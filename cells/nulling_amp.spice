@@ -19,13 +19,11 @@ XPCB    casn   pbias  vdd    vdd    sg13_hv_pmos w=4u   l=4u  as=2p    ad=2p    
 XNCB    casn   casn   vss    vss    sg13_hv_nmos w=1u   l=16u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; narrow and long, lifts casn
 XNPCB   casp   ib     vss    vss    sg13_hv_nmos w=2u   l=20u as=1p    ad=1p    ps=5u    pd=5u                   ; 0.5 uA into casp
 XPPCB   casp   casp   vdd    vdd    sg13_hv_pmos w=1u   l=40u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; long, drops casp for headroom
-* The output cascode gets its own gate, one cascode vgs plus 0.2 V, so that
-* the output reaches 0.45 V with the cascode saturated.  The fold cascodes'
-* casn sits 0.2 V higher and would put a floor near 0.6 V at fast.
+* The output cascode gets its own gate from a narrow diode, about 0.2 V
+* above the cascode's own vgs, so the output reaches 0.45 V with the cascode
+* saturated.  On casn, 0.2 V higher, the floor was near 0.6 V at fast.
 XPCL    casl   pbias  vdd    vdd    sg13_hv_pmos w=4u   l=4u  as=2p    ad=2p    ps=9u    pd=9u                   ; 0.5 uA into casl
-XNCL    casl   casl   lshift vss    sg13_hv_nmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; XNMOC's current density
-XRCL1   lshift lmid   vss    rppd   w=1u   l=770u                                                               ; 2 x 200 k, 0.2 V shift
-XRCL2   lmid   vss    vss    rppd   w=1u   l=770u                                                               ; unit of the 400 k
+XNCL    casl   casl   vss    vss    sg13_hv_nmos w=1u   l=10u as=0.5p  ad=0.5p  ps=3u    pd=3u                   ; strong inversion, sized by simulation
 
 * main pair, 2 uA tail in weak inversion
 XPTAIL  tail   pbias  vdd    vdd    sg13_hv_pmos w=16u  l=4u  as=8p    ad=8p    ps=33u   pd=33u                  ; 2 uA, 2x XPREF

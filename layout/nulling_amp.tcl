@@ -21,6 +21,8 @@ array set size {
     XPREF    {p  8     4     1}
     XPCB     {p  4     4     1}
     XNCB     {n  1     16    1}
+    XPCL     {p  4     4     1}
+    XNCL     {n  1     10    1}
     XNPCB    {n  2     20    1}
     XPPCB    {p  1     40    1}
     XPTAIL   {p  8     4     2}
@@ -33,11 +35,11 @@ array set size {
     XNCAS2   {n  4     2     1}
     XPDIA    {p  8     44    1}
     XPDIB    {p  8     44    1}
-    XPMA     {p  1     88    1}
-    XNMA     {n  1     120   1}
-    XNMO     {n  1     120   1}
-    XNMOC    {n  4     2     1}
-    XPMO     {p  1     88    1}
+    XPMA     {p  4     44    1}
+    XNMA     {n  16    30    1}
+    XNMO     {n  16    30    1}
+    XNMOC    {n  8     2     1}
+    XPMO     {p  4     44    1}
     XPMOC    {p  4     2     1}
     NSW      {n  1     0.45  1}
     PSW      {p  1     0.4   1}
@@ -216,7 +218,8 @@ set rows [list \
         {XPTAIL {tail vdd tail} {pbias pbias} vdd} \
         [list XPIN $pair_strips $pair_gates tail] \
         {XPREF  {pbias vdd}     pbias         vdd} \
-        {XPCB   {casn vdd}      pbias         vdd}]] \
+        {XPCB   {casn vdd}      pbias         vdd} \
+        {XPCL   {casl vdd}      pbias         vdd}]] \
     [list aux 1 [list \
         {XPATAIL {atail vdd}         pbias     vdd} \
         {XPAUX   {folda atail foldb} {azn azp} atail} \
@@ -230,7 +233,8 @@ set rows [list \
         {XNSNK2 {foldb vss foldb} {ib ib}  vss} \
         {XNPCB  {vss casp}        ib       vss} \
         {XNCB   {vss casn}        casn     vss} \
-        {XNMOC  {nmir nout}       casn     vss}]] \
+        {XNCL   {vss casl}        casl     vss} \
+        {XNMOC  {nmir nout}       casl     vss}]] \
     [list output {} [list \
         {XNMA {mira vss} mira vss} \
         {XNMO {vss nmir} mira vss}]]]
