@@ -180,8 +180,13 @@ The findings are listed in the following table.
      - The correction range is one-sided: positive main-amplifier offsets
        above about 8 mV are corrected only 14 to 16 times.
      - major
-     - Not fixed in the first cut.
-     - pending (range bench with inserted offsets of both signs)
+     - The main aux pair has two 0.6 uA tails with a 2.45 M rppd resistor
+       between its sources, linear over the +-0.75 V that alpha = 50 asks at
+       15 mV; vaux is 1.2 V; the nulling output has 2:1 mirrors and its own
+       cascode gate, so it settles each hold within its phase and reaches
+       0.45 V (design notes, section 7).
+     - correction_range (inserted offsets of -15 to +15 mV, every corner)
+       and nulling_gain_range (loop_nulling at +-15 mV, at least 60 dB)
    * - R18
      - The phi2 operating points of the frozen-phase benches failed at slow
        and fast.
@@ -265,7 +270,7 @@ The findings are listed in the following table.
      - The +-15 mV correction range of R17 is not reached.
      - major
      - As R17.
-     - pending
+     - As R17.
    * - N3
      - A load of a stored code had the same exposure as a search.
      - major
