@@ -7,6 +7,7 @@ idle: offset and supply current with the nulling clock running
 * The offset and current are averaged over the last five periods.
 .include cells/readout.spice
 .include benches/fixture.inc
+.include benches/hold_start.inc
 
 * ----------------------------------------------------------------------------
 *  Sources
@@ -32,7 +33,7 @@ Xchan vdd vddd 0 act blind out vmid vref nclk rst_n null freeze c0 c1 c2 c3 c4 c
 Xload out vmid nclk 0 sampling_load
 
 .save v(vdd) v(out) v(vmid) v(act) v(azp) v(azn) v(auxp) v(auxn) v(xchan.vaux)
-+     v(xchan.out1) v(xchan.phi1) v(xchan.phi2) i(vdd) i(vddd)
++     v(xchan.out1) v(xchan.phi1) v(xchan.phi2) v(xload.sample) i(vdd) i(vddd)
 
 .option klu
 
@@ -56,6 +57,11 @@ meas tran azn_end   find v(azn) at=1610u
 meas tran auxp_end  find v(auxp) at=1610u
 meas tran auxn_end  find v(auxn) at=1610u
 meas tran vaux_end  find v(xchan.vaux) at=1610u
+meas tran azp_reset  find v(azp) at=199u
+meas tran azn_reset  find v(azn) at=199u
+meas tran auxp_reset find v(auxp) at=199u
+meas tran auxn_reset find v(auxn) at=199u
+meas tran vaux_reset find v(xchan.vaux) at=199u
 
 * non-overlap gaps of the period after 1500 us, 50 % points: NCLK rises at
 * 1505 us (phi1 falls, then phi2 rises) and falls at 1540 us
@@ -87,5 +93,49 @@ echo "vaux_v = $&vaux_end"
 echo "gap_12_ns = $&gap_12"
 echo "gap_21_ns = $&gap_21"
 echo "points_per_period = $&points"
+echo "azp_reset_v = $&azp_reset"
+echo "azn_reset_v = $&azn_reset"
+echo "auxp_reset_v = $&auxp_reset"
+echo "auxn_reset_v = $&auxn_reset"
+echo "vaux_reset_v = $&vaux_reset"
+
+* ----------------------------------------------------------------------------
+*  Power-up settling
+* ----------------------------------------------------------------------------
+* OUT is taken as the next stage holds it, the load capacitor's node 0.1 us
+* before each NCLK rising edge (35 us + k * 70 us), from the first edge
+* after RST_N rises at 200 us.  The final value is the mean of the last five
+* held samples, which span the offset window.  settle_us runs from the
+* release to the first held sample after which every held sample stays
+* within 20.2 mV of the final value (10 uV at the input).  A record that
+* ends outside the band gives no figure.
+linearize v(xload.sample) v(vmid)
+let held = vector(20)
+let held_time = vector(20)
+let k = 0
+while k < 20
+  let held_time[k] = 245u + k*70u - 0.1u
+  let n = floor(held_time[k]/0.1u + 0.5)
+  let held[k] = v(xload.sample)[n] - v(vmid)[n]
+  let k = k + 1
+end
+let held_final = mean(held[15,19])
+let held_mv = 1e3*held_final
+echo "out_held_mv = $&held_mv"
+
+let last_out = -1
+let k = 0
+while k < 20
+  if abs(held[k] - held_final) gt 20.2e-3
+    let last_out = k
+  end
+  let k = k + 1
+end
+if last_out lt 19
+  let settle = (held_time[last_out + 1] - 200u)*1e6
+  echo "settle_us = $&settle"
+else
+  echo "held output still outside the settling band at the end of the record"
+end
 .endc
 .end

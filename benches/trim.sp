@@ -13,6 +13,7 @@ trim: whole channel with the trim search in co-simulation
 * resumes, while AUXP follows the nulling loop (tau about 200 us).
 .include cells/readout.spice
 .include benches/fixture.inc
+.include benches/hold_start.inc
 
 * ----------------------------------------------------------------------------
 *  Sources

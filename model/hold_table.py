@@ -1,0 +1,170 @@
+# ============================================================================
+#  hold_table.py           table of the runs from disturbed holds
+# ============================================================================
+"""Collect the idle and trim runs of ``make hold_starts`` into an RST table.
+
+Each run leaves its ngspice log as ``BENCH_CORNER_START.log`` in one folder.
+A log that is missing, or that holds neither the figures nor one of the
+bench's own failure messages, stops the table.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ["typical", "slow"]
+STARTS = {
+    "normal": "every node at 0 V (default)",
+    "zero":   "holds at 0 V",
+    "supply": "holds at VDD",
+    "split":  "AZP, AUXP at 0 V, AZN, AUXN at VDD",
+}
+FIGURES = {
+    "idle": ["offset_uv", "settle_us"],
+    "trim": ["residual_mv", "code"],
+}
+REQUIRED = {"idle": "offset_uv", "trim": "residual_mv"}
+FAILURES = {
+    "idle": ["transient stopped early",
+             "held output still outside the settling band"],
+    "trim": ["transient stopped early",
+             "search ended too late for the residual window"],
+}
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+class LogError(Exception):
+    pass
+
+
+def read_log(path, bench):
+    """Figures of one run as {name: float}, with 'failure' for a stopped run."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogError(f"{path}: no log")
+    text = path.read_text(errors="replace")
+
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) in FIGURES[bench]:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise LogError(f"{path}: {match.group(1)} is not a number ({match.group(2)})")
+            if value != value or value in (float("inf"), float("-inf")):
+                raise LogError(f"{path}: {match.group(1)} is not finite")
+            figures[match.group(1)] = value
+
+    messages = [message for message in FAILURES[bench] if message in text]
+    if messages:
+        figures["failure"] = "; ".join(messages)
+    if REQUIRED[bench] not in figures and not messages:
+        raise LogError(f"{path}: no {REQUIRED[bench]} and no failure message")
+    return figures
+
+
+def cell(figures, name, digits):
+    if name in figures:
+        return f"{figures[name]:.{digits}f}"
+    return "none"
+
+
+def shift(figures, normal, name, digits):
+    if name in figures and name in normal:
+        return f"{figures[name] - normal[name]:+.{digits}f}"
+    return "none"
+
+
+def rows(folder):
+    """Table rows, one for each corner and start, in a fixed order."""
+    table = []
+    failures = []
+    for corner in CORNERS:
+        idle = {start: read_log(Path(folder) / f"idle_{corner}_{start}.log", "idle")
+                for start in STARTS}
+        trim = {start: read_log(Path(folder) / f"trim_{corner}_{start}.log", "trim")
+                for start in STARTS}
+        for start, words in STARTS.items():
+            table.append([
+                corner, words,
+                cell(idle[start], "offset_uv", 2),
+                shift(idle[start], idle["normal"], "offset_uv", 2),
+                cell(idle[start], "settle_us", 0),
+                cell(trim[start], "residual_mv", 3),
+                shift(trim[start], trim["normal"], "residual_mv", 3),
+                cell(trim[start], "code", 0),
+            ])
+            for bench, figures in (("idle", idle[start]), ("trim", trim[start])):
+                if "failure" in figures:
+                    failures.append(f"{bench} at {corner} from {words}: {figures['failure']}")
+    return table, failures
+
+
+HEADINGS = ["Corner", "Start", "Offset (uV)", "Shift (uV)", "Settling (us)",
+            "Residual (mV)", "Shift (mV)", "Code"]
+
+
+def grid(table):
+    """RST grid table."""
+    widths = [max(len(str(row[column])) for row in [HEADINGS] + table)
+              for column in range(len(HEADINGS))]
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+    double = rule.replace("-", "=")
+
+    def line(row):
+        return "|" + "|".join(f" {str(value):<{width}} " for value, width in zip(row, widths)) + "|"
+
+    lines = [rule, line(HEADINGS), double]
+    for row in table:
+        lines += [line(row), rule]
+    return lines
+
+
+def document(table, failures, command, commit):
+    title = "Runs from disturbed hold nodes"
+    lines = [
+        title,
+        "=" * len(title),
+        "",
+        f"This page is written by ``{command}`` (model/hold_table.py) from the",
+        f"runs of commit {commit}, and is not edited by hand.",
+        "",
+        "1. Results",
+        "----------",
+        "",
+        "The idle and trim benches were started with the four hold nodes (AZP,",
+        "AZN, AUXP and AUXN) set by an initial condition before the reset",
+        "switches act. The offset and settling time come from the idle bench,",
+        "and the residual and code from the trim bench at a +18 mV pedestal.",
+        "Shifts are taken against the normal start at the same corner.",
+        "",
+    ]
+    lines += grid(table)
+    lines.append("")
+    if failures:
+        lines += ["The following runs gave no figure:", ""]
+        lines += [f"- {failure}" for failure in failures]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder")
+    parser.add_argument("output")
+    parser.add_argument("--command", default="make hold_starts")
+    parser.add_argument("--commit", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        table, failures = rows(arguments.folder)
+    except LogError as error:
+        print(f"hold_table: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.output).write_text(document(table, failures, arguments.command, arguments.commit))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
