@@ -15,13 +15,14 @@ from pathlib import Path
 
 CORNERS = ["typical", "slow"]
 STARTS = {
-    "normal": "every node at 0 V (default)",
+    "normal": "normal",
     "zero":   "holds at 0 V",
     "supply": "holds at VDD",
-    "split":  "AZP, AUXP at 0 V, AZN, AUXN at VDD",
+    "split":  "split",
 }
+HOLDS = ["azp_reset_v", "azn_reset_v", "auxp_reset_v", "auxn_reset_v"]
 FIGURES = {
-    "idle": ["offset_uv", "settle_us"],
+    "idle": ["offset_uv", "settle_us", "vaux_reset_v"] + HOLDS,
     "trim": ["residual_mv", "code"],
 }
 REQUIRED = {"idle": "offset_uv", "trim": "residual_mv"}
@@ -71,6 +72,14 @@ def cell(figures, name, digits):
     return "none"
 
 
+def release_error(figures):
+    """Largest distance of a hold from vaux as RST_N rises, in mV."""
+    if not all(name in figures for name in HOLDS + ["vaux_reset_v"]):
+        return "none"
+    error = max(abs(figures[name] - figures["vaux_reset_v"]) for name in HOLDS)
+    return f"{1e3 * error:.2f}"
+
+
 def shift(figures, normal, name, digits):
     if name in figures and name in normal:
         return f"{figures[name] - normal[name]:+.{digits}f}"
@@ -91,6 +100,7 @@ def rows(folder):
                 corner, words,
                 cell(idle[start], "offset_uv", 2),
                 shift(idle[start], idle["normal"], "offset_uv", 2),
+                release_error(idle[start]),
                 cell(idle[start], "settle_us", 0),
                 cell(trim[start], "residual_mv", 3),
                 shift(trim[start], trim["normal"], "residual_mv", 3),
@@ -102,8 +112,9 @@ def rows(folder):
     return table, failures
 
 
-HEADINGS = ["Corner", "Start", "Offset (uV)", "Shift (uV)", "Settling (us)",
-            "Residual (mV)", "Shift (mV)", "Code"]
+HEADINGS = ["Corner", "Start", "Offset (uV)", "Offset shift (uV)",
+            "Holds at release (mV)", "Settling (us)", "Residual (mV)",
+            "Residual shift (mV)", "Code"]
 
 
 def grid(table):
@@ -134,9 +145,15 @@ def document(table, failures, command, commit):
         "1. Results",
         "----------",
         "",
-        "The idle and trim benches were started with the four hold nodes (AZP,",
-        "AZN, AUXP and AUXN) set by an initial condition before the reset",
-        "switches act. The offset and settling time come from the idle bench,",
+        "The idle and trim benches start from a supply ramp with RST_N low",
+        "until 200 us, which precharges the four hold nodes (AZP, AZN, AUXP",
+        "and AUXN) to vaux. For these runs the holds were first set by an",
+        "initial condition at 0 V, at VDD, or split (AZP and AUXP at 0 V, AZN",
+        "and AUXN at VDD), before the reset switches act. In the normal start",
+        "every node begins at 0 V, so it gives the same state as the 0 V start.",
+        "",
+        "The table below gives the offset, the largest distance of a hold from",
+        "vaux just before RST_N rises and the settling time from the idle bench,",
         "and the residual and code from the trim bench at a +18 mV pedestal.",
         "Shifts are taken against the normal start at the same corner.",
         "",
