@@ -59,6 +59,7 @@ def read_log(path, bench):
             figures[match.group(1)] = value
 
     messages = [message for message in FAILURES[bench] if message in text]
+    messages += [line.strip() for line in text.splitlines() if "Timestep too small" in line][:1]
     if messages:
         figures["failure"] = "; ".join(messages)
     if REQUIRED[bench] not in figures and not messages:
@@ -80,9 +81,10 @@ def release_error(figures):
     return f"{1e3 * error:.2f}"
 
 
-def shift(figures, normal, name, digits):
+def shift(figures, normal, name, digits, scale=1):
     if name in figures and name in normal:
-        return f"{figures[name] - normal[name]:+.{digits}f}"
+        difference = round(scale * (figures[name] - normal[name]), digits)
+        return f"{difference + 0.0:+.{digits}f}"
     return "none"
 
 
@@ -103,7 +105,7 @@ def rows(folder):
                 release_error(idle[start]),
                 cell(idle[start], "settle_us", 0),
                 cell(trim[start], "residual_mv", 3),
-                shift(trim[start], trim["normal"], "residual_mv", 3),
+                shift(trim[start], trim["normal"], "residual_mv", 2, scale=1e3),
                 cell(trim[start], "code", 0),
             ])
             for bench, figures in (("idle", idle[start]), ("trim", trim[start])):
@@ -114,7 +116,7 @@ def rows(folder):
 
 HEADINGS = ["Corner", "Start", "Offset (uV)", "Offset shift (uV)",
             "Holds at release (mV)", "Settling (us)", "Residual (mV)",
-            "Residual shift (mV)", "Code"]
+            "Residual shift (uV)", "Code"]
 
 
 def grid(table):

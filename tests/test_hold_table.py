@@ -43,9 +43,9 @@ def test_shift_against_normal_start(tmp_path):
     slow_supply = by_start[("slow", hold_table.STARTS["supply"])]
     assert slow_supply[2:6] == ["-12.21", "+2.00", "none", "675"]
     typical_split = by_start[("typical", hold_table.STARTS["split"])]
-    assert typical_split[6:] == ["0.283", "+0.400", "123"]
+    assert typical_split[6:] == ["0.283", "+400.00", "123"]
     typical_normal = by_start[("typical", hold_table.STARTS["normal"])]
-    assert typical_normal[3] == "+0.00" and typical_normal[7] == "+0.000"
+    assert typical_normal[3] == "+0.00" and typical_normal[7] == "+0.00"
     assert typical_normal[4] == "0.50"
 
 
@@ -59,6 +59,7 @@ def test_failure_message_is_listed(tmp_path):
     assert len(failures) == 2
     assert "outside the settling band" in failures[0]
     assert "transient stopped early" in failures[1]
+    assert "time = 7.00050e-05" in failures[1]
 
 
 def test_document_names_its_command(tmp_path):
