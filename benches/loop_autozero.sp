@@ -12,7 +12,7 @@
 * --------------------------------------------------------------------------
 vsupply  vdd    0      {vdd}
 ibias    vdd    ib     dc 1u
-vref     vauxs  0      1.0
+vref     vauxs  0      1.2
 rref     vauxs  vaux   10k
 vcmsrc   cms    0      {vcm}
 
@@ -41,8 +41,10 @@ xsinn    inn    sense  phi1   phi1b  vdd    0      hold_switch
 xcore    vdd    0      sense  inn    azp    azgate nout   ib     nulling_core
 xsazn    nout   azn    phi1   phi1b  vdd    0      hold_switch
 xsazp    vaux   azp    phi1   phi1b  vdd    0      hold_switch
-xcazp    azp    0      cap_cmim w=41u l=41u
-xcazn    azn    0      cap_cmim w=41u l=41u
+xcazp1   azp    0      cap_cmim w=29u l=29u
+xcazp2   azp    0      cap_cmim w=29u l=29u
+xcazn1   azn    0      cap_cmim w=29u l=29u
+xcazn2   azn    0      cap_cmim w=29u l=29u
 
 * break at the azn gate, the only load of azgate
 * The inductor is far above 1 TH because the hold node is a 100 G node, and a

@@ -5,10 +5,10 @@
 * ----------------------------------------------------------------------------
 *  Power-up
 * ----------------------------------------------------------------------------
-* VDD and VDDD ramp from 0 in 10 us (ramp) and RST_N is released at 30 us.  Each
+* VDD and VDDD ramp from 0 in 20 us (ramp) and RST_N is released at 30 us.  Each
 * source gives its final value as DC as well, so the analyses that follow
 * the power-up transient see the supplies up and the reset released.
-.subckt power_up vdd vddd rst_n vss ramp=10u
+.subckt power_up vdd vddd rst_n vss ramp=20u
 Vdd   vdd_source  vss dc {vdd}  pwl(0 0 {ramp} {vdd})
 Rdd   vdd_source  vdd  1
 Vddd  vddd_source vss dc {vddd} pwl(0 0 {ramp} {vddd})
@@ -26,9 +26,9 @@ Rrst  rst_source  rst_n 1k
 * loop, and are then set to 1 M: the off switches leak picoamperes at fast,
 * which across 10 G would move a hold by tens of millivolts.
 .subckt frozen_holds azp azn vss
-Vazp  azp_source vss 1.0
+Vazp  azp_source vss 1.2
 Razp  azp_source azp 1T noisy=0
-Vazn  azn_source vss 1.0
+Vazn  azn_source vss 1.2
 Razn  azn_source azn 1T noisy=0
 .ends frozen_holds
 

@@ -32,11 +32,13 @@ Vinject auxp_gate auxp_drive dc 0 ac 1
 .include benches/phi2_point.inc
 
 * nodesets of this deck's hierarchy; phi2_point.inc gives the strings' and
-* its parameters
+* its parameters.  The AUXP hold sits alpha times the inserted offset from
+* vaux.
+.param auxp_start = {hold_start - phi2_point*0.05*vos_mv}
 .nodeset v(xstage.tap)={cm_start} v(xstage.inp)={cm_start} v(fb)={cm_start}
-+ v(out1)={cm_start} v(xstage.vaux)={hold_start} v(auxp_drive)={hold_start}
-+ v(auxp_gate)={hold_start} v(xstage.auxn)={hold_start}
-+ v(xstage.xnull.nout)={hold_start} v(xstage.phi1)=0
++ v(out1)={cm_start} v(xstage.vaux)={hold_start} v(auxp_drive)={auxp_start}
++ v(auxp_gate)={auxp_start} v(xstage.auxn)={hold_start}
++ v(xstage.xnull.nout)={auxp_start} v(xstage.phi1)=0
 + v(xstage.phi1b)={high_start} v(xstage.phi2)={high_start} v(xstage.phi2b)=0
 + v(xstage.xclock.frozen)=0 v(xstage.xclock.thawed)={high_start}
 + v(xstage.xclock.keep)=0

@@ -15,6 +15,8 @@ PERIOD_US = 70
 FIRST_RISE_US = 35
 EDGE_NS = 5
 PERIODS = 200
+GUARD_START_NS = 20
+GUARD_POINTS = 31
 
 corners = ["0 0"]
 for k in range(PERIODS):
@@ -25,7 +27,7 @@ for k in range(PERIODS):
 
 lines = [
     "* " + "=" * 76,
-    "*  nulling_clock.inc       NCLK, 14.28 kHz, 5 ns edges, through 200 ohm",
+    "*  nulling_clock.inc       NCLK at 14.28 kHz and the step guard",
     "* " + "=" * 76,
     "* Written by benches/make_clock.py; edit the generator, not this file.",
     f"* {PERIODS} periods of {PERIOD_US} us, first rising edge at {FIRST_RISE_US} us.",
@@ -36,6 +38,22 @@ lines = [
 for k in range(0, len(corners), 8):
     lines.append("+ " + " ".join(corners[k:k + 8]))
 lines += ["+ )", "Rclk  nclk_source nclk 200", ".ends nulling_clock", ""]
+
+# Step guard, a simulation aid that drives nothing.  Its PWL corners every
+# 10 ns from 20 to 320 ns after each NCLK edge cap the time step where
+# clock_phases releases its non-overlap latch; a longer step there can send a
+# Newton iterate non-finite, and ngspice then never recovers.
+guard = ["0 0"]
+for k in range(PERIODS):
+    rise = FIRST_RISE_US + PERIOD_US * k
+    for edge in (rise, rise + PERIOD_US // 2):
+        for step in range(GUARD_POINTS):
+            time_ns = GUARD_START_NS + 10 * step
+            guard.append(f"{edge + time_ns / 1000:.3f}u {step % 2}m")
+lines += [".subckt step_guard vss", "Vguard guard vss pwl("]
+for k in range(0, len(guard), 8):
+    lines.append("+ " + " ".join(guard[k:k + 8]))
+lines += ["+ )", "Rguard guard vss 1meg", ".ends step_guard", ""]
 
 with open(sys.argv[1], "w") as out:
     out.write("\n".join(lines))

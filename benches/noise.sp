@@ -17,9 +17,7 @@ noise: average input noise 1 Hz to 1 kHz, frozen phi2, with folding factor
 * ----------------------------------------------------------------------------
 *  Sources
 * ----------------------------------------------------------------------------
-* The supplies ramp in 20 us: with the default solver the 10 us ramp stopped
-* at 2.3 us with 'timestep too small' at typical.
-Xpower  vdd vddd rst_n 0 power_up ramp=20u
+Xpower  vdd vddd rst_n 0 power_up
 Xref    vmid vref 0 bench_references powerup=1
 Vclk    nclk_source 0 0
 Rclk    nclk_source nclk 200

@@ -17,7 +17,7 @@
 .param phi2_point  = 0
 .param cm_start    = {phi2_point*vcm}
 .param diode_start = {phi2_point*string_drop/6}
-.param hold_start  = {phi2_point*1.0}
+.param hold_start  = {phi2_point*1.2}
 .param high_start  = {phi2_point*vdd}
 .nodeset v(act)={cm_start} v(blind)={cm_start} v(out)={high_start/2}
 + v(xact.n5)={cm_start + diode_start}   v(xact.n4)={cm_start + 2*diode_start}

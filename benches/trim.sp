@@ -21,6 +21,7 @@ trim: whole channel with the trim search in co-simulation
 Xsupply vdd vddd 0 segmented_supplies
 Xref    vmid vref 0 bench_references powerup=1
 Xclk    nclk 0 nulling_clock
+Xguard  0 step_guard
 
 Vinput  vin 0 pwl(0 {pedestal_mv*1m} 6475u {pedestal_mv*1m}
 +                 6476u {pedestal_mv*1m + 100u})

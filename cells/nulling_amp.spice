@@ -6,7 +6,7 @@
 * --------------------------------------------------------------------------
 *  Core amplifier
 * --------------------------------------------------------------------------
-* The folded currents are mirrored 2:1 into a cascoded output.  The output
+* The folded currents are mirrored 1:1 into a cascoded output.  The output
 * must settle each hold within its phase, because the charge that the output
 * node carries over from the other phase is otherwise learnt as offset.
 .subckt nulling_core vdd vss inp inn auxp auxn out ib
@@ -40,15 +40,15 @@ XNSNK1  folda  ib     vss    vss    sg13_hv_nmos w=14.8u l=40u as=7.4p ad=7.4p  
 XNSNK2  foldb  ib     vss    vss    sg13_hv_nmos w=14.8u l=40u as=7.4p ad=7.4p  ps=31u   pd=31u                  ; 1.85 uA, area for 1/f
 XNCAS1  diodea casn   folda  vss    sg13_hv_nmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; low vgs
 XNCAS2  diodeb casn   foldb  vss    sg13_hv_nmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; low vgs
-XPDIA   diodea diodea vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; 2x output, strong inversion
-XPDIB   diodeb diodeb vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; 2x output, strong inversion
+XPDIA   diodea diodea vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; output mirror reference, strong inversion
+XPDIB   diodeb diodeb vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; output mirror reference, strong inversion
 
-* 2:1 output mirrors, long devices for low noise, cascoded for gain
-XPMA    mira   diodea vdd    vdd    sg13_hv_pmos w=4u   l=44u as=2p    ad=2p    ps=9u    pd=9u                   ; half of XPDIA
-XNMA    mira   mira   vss    vss    sg13_hv_nmos w=16u  l=30u as=8p    ad=8p    ps=33u   pd=33u                  ; wide for a low output floor
-XNMO    nout   mira   vss    vss    sg13_hv_nmos w=16u  l=30u as=8p    ad=8p    ps=33u   pd=33u                  ; matches XNMA
-XNMOC   out    casl   nout   vss    sg13_hv_nmos w=8u   l=2u  as=4p    ad=4p    ps=17u   pd=17u                  ; output cascode, low vgs at 1 uA
-XPMO    pout   diodeb vdd    vdd    sg13_hv_pmos w=4u   l=44u as=2p    ad=2p    ps=9u    pd=9u                   ; half of XPDIB
+* 1:1 output mirrors, long devices for low noise, cascoded for gain
+XPMA    mira   diodea vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; copies XPDIA
+XNMA    mira   mira   vss    vss    sg13_hv_nmos w=32u  l=30u as=16p   ad=16p   ps=65u   pd=65u                  ; wide for a low output floor
+XNMO    nout   mira   vss    vss    sg13_hv_nmos w=32u  l=30u as=16p   ad=16p   ps=65u   pd=65u                  ; matches XNMA
+XNMOC   out    casl   nout   vss    sg13_hv_nmos w=8u   l=2u  as=4p    ad=4p    ps=17u   pd=17u                  ; output cascode, low vgs at 2 uA
+XPMO    pout   diodeb vdd    vdd    sg13_hv_pmos w=8u   l=44u as=4p    ad=4p    ps=17u   pd=17u                  ; copies XPDIB
 XPMOC   out    casp   pout   vdd    sg13_hv_pmos w=4u   l=2u  as=2p    ad=2p    ps=9u    pd=9u                   ; output cascode
 
 .ends nulling_core

@@ -148,8 +148,10 @@ The findings are listed in the following table.
        parasitics (rs 50 ohm, cjo 0.5 pF, 2 pF column).
      - idle, sine, sweep and trim finishing at every corner that their rows
        name (CI run of commit 327158b), and the sine at slow and fast with
-       pivrel 0.1 (design notes 6.12); the release itself is not yet shown
-       well behaved without that setting in the trim and sine decks
+       pivrel 0.1 (design notes 6.12). The release is not yet well behaved:
+       after the changes for R17 the idle, correction and trim benches
+       stopped again 160 ns after an edge, and they now carry a bench step
+       guard as a simulation aid (design notes 7.6).
    * - R14
      - The trim run cost about 1 s of CPU per simulated us, beyond CI.
      - blocking
@@ -165,7 +167,7 @@ The findings are listed in the following table.
        are 74, 111 and 158 ns at fast, typical and slow (CI run of commit
        327158b).
      - idle prints points per period and both gaps at every corner;
-       crossings pending
+       make crossings (doc/crossings.rst)
    * - R16
      - The nulling loop integrates the pedestal while the first stage is
        saturated by an untrimmed pedestal.
@@ -227,14 +229,14 @@ The findings are listed in the following table.
      - RST_N (and the benches' power-up) precharges all four holds to vaux;
        the idle record runs 1.41 ms after the reset and prints the hold
        nodes and the drift over its last ten periods.
-     - idle at every corner; the power-up settling row and the runs from
-       holds at either end of their range are pending
+     - idle at every corner, the power_up_settling row (settle_us from the
+       held output) and make hold_starts (doc/hold_starts.rst)
    * - R24
      - A detector that blocks phi2 can lock the null out for ever.
      - blocking, for the draft
      - No detector; holds reset to vaux.
-     - idle and trim from reset; runs from holds at 0 V, VDD and split are
-       pending
+     - idle and trim from reset, and from holds at 0 V, VDD and split at
+       typical and slow (make hold_starts, doc/hold_starts.rst)
    * - R25
      - The draft detector's window was stated in the wrong variable.
      - major, for the draft
@@ -255,8 +257,9 @@ The findings are listed in the following table.
      - The trim and idle benches start from a perfect null and no mismatch.
      - major
      - The benches start from a power-up with the holds reset to vaux.
-     - the project's trim rows at +8 mV fast and +9.2 mV typical, with
-       inserted main-amplifier offsets, are pending
+     - the project's trim rows at +8 mV fast, +9.2 mV typical and
+       -14.3 mV slow (a sign change after a saturated trial); trim runs
+       with inserted main-amplifier offsets are pending
    * - N1
      - Clearing the holds at the start of a search throws away a settled
        null: the loops suppress offset about 15 times in steady state, so

@@ -35,11 +35,11 @@ array set size {
     XNCAS2   {n  4     2     1}
     XPDIA    {p  8     44    1}
     XPDIB    {p  8     44    1}
-    XPMA     {p  4     44    1}
-    XNMA     {n  16    30    1}
-    XNMO     {n  16    30    1}
+    XPMA     {p  8     44    1}
+    XNMA     {n  16    30    2}
+    XNMO     {n  16    30    2}
     XNMOC    {n  8     2     1}
-    XPMO     {p  4     44    1}
+    XPMO     {p  8     44    1}
     XPMOC    {p  4     2     1}
     NSW      {n  1     0.45  1}
     PSW      {p  1     0.4   1}
@@ -236,8 +236,8 @@ set rows [list \
         {XNCL   {vss casl}        casl     vss} \
         {XNMOC  {nmir nout}       casl     vss}]] \
     [list output {} [list \
-        {XNMA {mira vss} mira vss} \
-        {XNMO {vss nmir} mira vss}]]]
+        {XNMA {mira vss mira} {mira mira} vss} \
+        {XNMO {nmir vss nmir} {mira mira} vss}]]]
 
 # -----------------------------------------------------------------------------
 #  Top cell
