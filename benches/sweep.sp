@@ -15,6 +15,7 @@ sweep: gain deviation over +-1.0 V output, clock and sampling load running
 Xsupply vdd vddd 0 segmented_supplies
 Xref    vmid vref 0 bench_references powerup=1
 Xclk    nclk 0 nulling_clock
+Xguard  0 step_guard
 
 * input levels for OUT - VMID of -1.0 -0.5 -0.25 0 0.25 0.5 1.0 V at 2020,
 * each changed 10 us after a rising NCLK edge.  The first level is held for

@@ -88,15 +88,18 @@ the supply current measured in their own testbenches at the typical corner.
      - Current
    * - bias
      - weak-inversion beta multiplier on rppd with start-up, five 1 uA
-       outputs, vaux = 1.0 V
+       outputs, vaux = 1.2 V
      - 6.6 uA (startup, typical)
    * - main_amp
-     - PMOS-input folded cascode, aux pair, Miller output stage
-     - 11.8 uA
+     - PMOS-input folded cascode, aux pair with split tails and a 2.45 M
+       rppd source resistor, Miller output stage
+     - 11.8 uA in the first cut; the second aux tail adds 0.6 uA (not
+       measured alone)
    * - nulling_amp
-     - PMOS-input folded cascode with 16:1 output mirrors, own aux pair,
-       CMOS hold switches, four 2.5 pF holds
-     - 5.9 uA
+     - PMOS-input folded cascode with 1:1 output mirrors, own aux pair,
+       CMOS hold switches, four 2.5 pF holds; drawn in Magic (figure 1)
+     - 5.9 uA in the first cut; the 1:1 mirrors and the output cascode's
+       bias add about 2.5 uA (not measured alone)
    * - clock_phases
      - level shifters, freeze latch, non-overlapping phases with 74 to
        158 ns gaps (CI 327158b idle, fast to slow)

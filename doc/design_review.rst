@@ -149,9 +149,9 @@ The findings are listed in the following table.
      - idle, sine, sweep and trim finishing at every corner that their rows
        name (CI run of commit 327158b), and the sine at slow and fast with
        pivrel 0.1 (design notes 6.12). The release is not yet well behaved:
-       after the changes for R17 the idle, correction and trim benches
-       stopped again 160 ns after an edge, and they now carry a bench step
-       guard as a simulation aid (design notes 7.6).
+       after the changes for R17 the clocked benches stopped again 160 ns
+       after an edge, and every clocked bench now carries a step guard as a
+       simulation aid (design notes 7.6).
    * - R14
      - The trim run cost about 1 s of CPU per simulated us, beyond CI.
      - blocking
