@@ -17,6 +17,7 @@ CROSSING_BENCHES := trim idle loop_main loop_nulling loop_autozero loop_stage2 \
 CROSSING_RUNS    := build/crossings
 CROSSING_TABLE   := doc/crossings.rst
 TRIM_PEDESTAL_MV := 5
+CROSSING_JOBS    ?= 3
 
 .PHONY: all layout picture test signoff pending check typical crossings crossings-table hold_starts clean
 .DELETE_ON_ERROR:
@@ -71,7 +72,7 @@ typical: all
 	  signoff sim signoff/readout.toml $$bench --corner typical || exit 1; \
 	done
 
-# each shortest bench at every crossing, three runs at once, one thread each
+# each shortest bench at every crossing, CROSSING_JOBS runs at once, one thread each
 crossings: all
 	rm -rf $(CROSSING_RUNS)
 	mkdir -p $(CROSSING_RUNS)
@@ -79,7 +80,7 @@ crossings: all
 	date +%s > $(CROSSING_RUNS)/start
 	$(PYTHON) doc/make_crossings.py jobs $(CROSSINGS) $(CROSSING_BENCHES) \
 	  > $(CROSSING_RUNS)/jobs
-	xargs -P 3 -L 1 sh -c ' \
+	xargs -P $(CROSSING_JOBS) -L 1 sh -c ' \
 	  corner=$$0 bench=$$1 folder=$(CROSSING_RUNS)/$$0; \
 	  at=; [ $$bench = trim ] && at="--at pedestal_mv=$(TRIM_PEDESTAL_MV)"; \
 	  mkdir -p $$folder; echo "== $$bench at $$corner"; \

@@ -240,13 +240,18 @@ edge of LOAD, or a reset. Reset gives code 64 and precharges the four hold
 capacitors to vaux. A code stored elsewhere on the chip is restored through
 CODE_IN and LOAD.
 
-After RST_N rises the auto-zero loops settle from the precharged holds. In
-the idle bench the offset averaged over 1.06 to 1.41 ms after RST_N differs
-from the average over the 0.35 ms before by 6.6 to 6.9 uV (CI 327158b idle, all
-three corners), so the loops are still settling there, with a time constant
-of several hundred microseconds. The settling time after RST_N is not
-characterised yet (design review, R23 and N1); the trim benches start a
-search at once.
+After RST_N rises the auto-zero loops settle from the precharged holds. The
+held output (the sampling load's node before each NCLK rising edge) stays
+within 10 uV input-referred of its final value from 325, 535 and 115 us after
+the release of RST_N at typical, slow and fast (sim idle at commit dc4ffa0),
+against the project's limit of 800 us. A search should not start earlier.
+Holds started at 0 V, at VDD or split are precharged by the reset and give
+the same offset and trim result as the normal start (make hold_starts,
+doc/hold_starts.rst).
+
+The correction reaches at least +-15 mV of main-amplifier offset of either
+sign at every corner, with the nulling loop's DC gain above 60 dB at both
+ends, as the correction_range and nulling_gain_range rows show.
 
 7. Verification status
 ======================

@@ -63,8 +63,10 @@ the first of the phi2 tries, which lost the supply and was discarded (design
 notes 6.6); the figure comes from the next try. loop_dacref carries the same
 note for its own operating point.
 
-The Python model, the logic bench, the flow and the layout are not built
-yet.
+The nulling amplifier is drawn (`layout/nulling_amp.tcl`, figure in
+`doc/nulling_amp_layout.png`) and every channel bench simulates its extracted
+netlist (capacitance only). The Python model, the logic bench and the flow
+are not built yet.
 
 ## Commands
 
@@ -77,14 +79,25 @@ runs):
 
     make check
 
-`make check` builds the trim logic image with Icarus, runs the pytest suite
-of the measurement code, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`.
+`make check` builds the trim logic image with Icarus and the nulling
+amplifier's GDS with Magic, runs the pytest suite of the measurement code,
+runs `signoff run` on every configuration in `signoff/` and prints
+`signoff/pending`.
+
+Longer runs outside CI, whose results are committed:
+
+| Command | Runs | Result |
+|---|---|---|
+| `make crossings` | the shortest bench of each block at ten crossings of the supply, temperature, common-mode and passive corners, three at once | `doc/crossings.rst` |
+| `make -j2 hold_starts` | idle and trim (+18 mV) at typical and slow, from holds at 0 V, at VDD and split | `doc/hold_starts.rst` |
+| `make picture` | the layout picture from the built GDS | `doc/nulling_amp_layout.png` |
 
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 PDK (`$PDK_ROOT`), Icarus
-Verilog with its ngspice VPI module, Python 3 with NumPy and pytest, and
+Verilog with its ngspice VPI module, Magic with the PDK's technology files,
+Python 3 with NumPy and pytest (KLayout's Python module for the layout
+picture), and
 `signoff`, the project's sign-off command. signoff's last line is its verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
@@ -119,9 +132,10 @@ the spec group, and its end sets the end of the CI run.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit file for each block, `readout.spice` on top |
+| layout/ | Magic script of the drawn nulling amplifier, its picture script and the planted layout fault |
 | benches/ | ngspice decks, one for each locked row's bench, with the shared parts `fixture.inc`, `loop_fixture.inc`, `phi2_point.inc` and the generated `nulling_clock.inc` |
 | rtl/ | `trim_sar` and its d_cosim wrapper |
-| model/ | Python measurement code (sine fit, gain deviation) |
+| model/ | Python measurement code (sine fit, gain deviation, hold-start table) |
 | tests/ | pytest tests, with generated waveform cases in `tests/cases` |
-| signoff/ | sign-off configuration, the copied locked limits, pending list |
-| doc/ | datasheet, design review, design notes |
+| signoff/ | sign-off configurations (channel and drawn nulling amplifier), the copied locked limits, pending list; `signoff/crossings/` holds the crossing corners, which CI does not run |
+| doc/ | datasheet, design review, design notes, the generated crossing and hold-start tables and the crossing table's generator |
