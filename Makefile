@@ -19,7 +19,7 @@ CROSSING_TABLE   := doc/crossings.rst
 TRIM_PEDESTAL_MV := 5
 CROSSING_JOBS    ?= 3
 
-.PHONY: all layout picture test signoff pending check typical crossings crossings-table hold_starts clean
+.PHONY: all layout picture gain_plot test signoff pending check typical crossings crossings-table hold_starts clean
 .DELETE_ON_ERROR:
 
 
@@ -34,6 +34,13 @@ build/layout/nulling_amp.gds: layout/nulling_amp.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nulling_amp.tcl > magic.log 2>&1 \
 	  || { cat magic.log; exit 1; }
 	test -s $@
+
+# gain-deviation plot for the datasheet, from the slow sweep run of the last
+# signoff run (matplotlib from doc/requirements-plots.txt)
+SWEEP_RUN ?= build/signoff/readout/spec/sweep/slow
+SWEEP_LABEL ?= sweep at slow, $(shell git describe --always)
+gain_plot:
+	$(PYTHON) doc/plot_sweep.py $(SWEEP_RUN) doc/gain_deviation.png "$(SWEEP_LABEL)"
 
 # layout picture for the documents, committed with its generator
 picture: doc/nulling_amp_layout.png

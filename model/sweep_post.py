@@ -44,8 +44,12 @@ def plateau_average(edge_time, held, start, stop):
     return float(np.mean(chosen))
 
 
-def deviation_pct(levels, outputs):
-    """Largest chord-gain deviation from the gain about midscale, in percent."""
+def chord_deviations(levels, outputs):
+    """Sorted levels and each level's chord-gain deviation from midscale, in percent.
+
+    The midscale level itself gets 0.  The gain about midscale is returned
+    as well.
+    """
     levels = np.asarray(levels, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
     if len(levels) < 3 or len(levels) != len(outputs):
@@ -59,13 +63,19 @@ def deviation_pct(levels, outputs):
     reference = (outputs[middle + 1] - outputs[middle - 1]) / (levels[middle + 1] - levels[middle - 1])
     if not np.isfinite(reference) or reference == 0:
         raise WaveformError("no gain about midscale")
-    worst = 0.0
+    deviations = np.zeros(len(levels))
     for index in range(len(levels)):
         if index == middle:
             continue
         chord = (outputs[index] - outputs[middle]) / (levels[index] - levels[middle])
-        worst = max(worst, abs(chord / reference - 1.0))
-    return 100.0 * worst, reference
+        deviations[index] = 100.0 * (chord / reference - 1.0)
+    return levels, deviations, reference
+
+
+def deviation_pct(levels, outputs):
+    """Largest chord-gain deviation from the gain about midscale, in percent."""
+    _, deviations, reference = chord_deviations(levels, outputs)
+    return float(np.max(np.abs(deviations))), reference
 
 
 def main(folder):

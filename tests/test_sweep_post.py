@@ -136,3 +136,14 @@ def test_post_exits_non_zero_on_a_bad_or_missing_table(tmp_path, case, run_post)
     assert result.returncode != 0
     assert result.stderr.startswith("sweep_post: ")
     assert "deviation_pct" not in result.stdout
+
+
+def test_chord_deviations_keep_their_sign_and_level():
+    outputs = 2020 * LEVELS
+    outputs[-1] *= 0.98
+    outputs[0] *= 1.01
+    levels, deviations, _ = sweep_post.chord_deviations(LEVELS[::-1], outputs[::-1])
+    assert levels[0] == pytest.approx(LEVELS[0])
+    assert deviations[0] == pytest.approx(1.0, rel=1e-6)
+    assert deviations[-1] == pytest.approx(-2.0, rel=1e-6)
+    assert deviations[3] == 0.0
