@@ -99,24 +99,24 @@ Rrst  rst_source rst_n 1k
 * ----------------------------------------------------------------------------
 *  Supplies ramped in segments
 * ----------------------------------------------------------------------------
-* VDD and VDDD ramp from 0 in 10 us, as in the other transient benches, but
-* as 20 equal segments.  With a single segment the sweep at slow stopped with
+* VDD and VDDD ramp from 0 in 10 us (ramp), as in the other transient
+* benches, but as 20 equal segments.  With a single segment the sweep at slow stopped with
 * "timestep too small" at 6.3 us and one trim run at slow at 3.1 us, inside
 * the ramp (design notes, "Power-up of the sweep at slow").  Each source
 * gives its final value as DC too.
-.subckt segmented_supplies vdd vddd vss
-Vdd   vdd_source  vss dc {vdd} pwl(0 0 0.5u {vdd*0.05} 1u {vdd*0.1}
-+ 1.5u {vdd*0.15} 2u {vdd*0.2} 2.5u {vdd*0.25} 3u {vdd*0.3}
-+ 3.5u {vdd*0.35} 4u {vdd*0.4} 4.5u {vdd*0.45} 5u {vdd*0.5}
-+ 5.5u {vdd*0.55} 6u {vdd*0.6} 6.5u {vdd*0.65} 7u {vdd*0.7}
-+ 7.5u {vdd*0.75} 8u {vdd*0.8} 8.5u {vdd*0.85} 9u {vdd*0.9}
-+ 9.5u {vdd*0.95} 10u {vdd*1})
+.subckt segmented_supplies vdd vddd vss ramp=10u
+Vdd   vdd_source  vss dc {vdd} pwl(0 0 {ramp*1/20} {vdd*0.05} {ramp*2/20} {vdd*0.1}
++ {ramp*3/20} {vdd*0.15} {ramp*4/20} {vdd*0.2} {ramp*5/20} {vdd*0.25} {ramp*6/20} {vdd*0.3}
++ {ramp*7/20} {vdd*0.35} {ramp*8/20} {vdd*0.4} {ramp*9/20} {vdd*0.45} {ramp*10/20} {vdd*0.5}
++ {ramp*11/20} {vdd*0.55} {ramp*12/20} {vdd*0.6} {ramp*13/20} {vdd*0.65} {ramp*14/20} {vdd*0.7}
++ {ramp*15/20} {vdd*0.75} {ramp*16/20} {vdd*0.8} {ramp*17/20} {vdd*0.85} {ramp*18/20} {vdd*0.9}
++ {ramp*19/20} {vdd*0.95} {ramp*20/20} {vdd*1})
 Rdd   vdd_source  vdd  1
-Vddd  vddd_source vss dc {vddd} pwl(0 0 0.5u {vddd*0.05} 1u {vddd*0.1}
-+ 1.5u {vddd*0.15} 2u {vddd*0.2} 2.5u {vddd*0.25} 3u {vddd*0.3}
-+ 3.5u {vddd*0.35} 4u {vddd*0.4} 4.5u {vddd*0.45} 5u {vddd*0.5}
-+ 5.5u {vddd*0.55} 6u {vddd*0.6} 6.5u {vddd*0.65} 7u {vddd*0.7}
-+ 7.5u {vddd*0.75} 8u {vddd*0.8} 8.5u {vddd*0.85} 9u {vddd*0.9}
-+ 9.5u {vddd*0.95} 10u {vddd*1})
+Vddd  vddd_source vss dc {vddd} pwl(0 0 {ramp*1/20} {vddd*0.05} {ramp*2/20} {vddd*0.1}
++ {ramp*3/20} {vddd*0.15} {ramp*4/20} {vddd*0.2} {ramp*5/20} {vddd*0.25} {ramp*6/20} {vddd*0.3}
++ {ramp*7/20} {vddd*0.35} {ramp*8/20} {vddd*0.4} {ramp*9/20} {vddd*0.45} {ramp*10/20} {vddd*0.5}
++ {ramp*11/20} {vddd*0.55} {ramp*12/20} {vddd*0.6} {ramp*13/20} {vddd*0.65} {ramp*14/20} {vddd*0.7}
++ {ramp*15/20} {vddd*0.75} {ramp*16/20} {vddd*0.8} {ramp*17/20} {vddd*0.85} {ramp*18/20} {vddd*0.9}
++ {ramp*19/20} {vddd*0.95} {ramp*20/20} {vddd*1})
 Rddd  vddd_source vddd 1
 .ends segmented_supplies

@@ -18,7 +18,9 @@ trim: whole channel with the trim search in co-simulation
 * ----------------------------------------------------------------------------
 *  Sources
 * ----------------------------------------------------------------------------
-Xsupply vdd vddd 0 segmented_supplies
+* The supplies ramp in 20 us: with 10 us the trim at slow and -18 mV stopped
+* at 11.8 us with 'timestep too small' (design notes 7.7).
+Xsupply vdd vddd 0 segmented_supplies ramp=20u
 Xref    vmid vref 0 bench_references powerup=1
 Xclk    nclk 0 nulling_clock
 Xguard  0 step_guard

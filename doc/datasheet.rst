@@ -126,14 +126,14 @@ testbenches with an ideal 1 uA bias input, and are not sign-off figures.
 4. Electrical characteristics
 =============================
 
-The figures below are from the schematic with estimated wire loads. They come
-from the CI run recorded in the README, named in the last column. The corners are typical (tt, 3.3 V, 27 C, common mode 1.2 V), slow
-(ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C, 0.8 V).
+The figures below come from the CI run of commit CIREF recorded in the
+README. The nulling amplifier is simulated from its extracted layout
+(capacitance only), the other blocks from their schematics with estimated
+wire loads. The corners are typical (tt, 3.3 V, 27 C, common mode 1.2 V),
+slow (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C, 0.8 V).
 
-The characteristics are listed in the following table. "CI 327158b" is the
-CI run of commit 327158b recorded in the README, and "sim" a single
-`signoff sim` run of this revision. Trim figures are for pedestals of -18,
-+5 and +18 mV.
+The characteristics are listed in the following table. Trim figures are for
+pedestals of -18, +5 and +18 mV.
 
 .. list-table::
    :header-rows: 1
@@ -141,64 +141,87 @@ CI run of commit 327158b recorded in the README, and "sim" a single
    * - Parameter
      - Limit
      - Value
-     - Corner and run
+     - Corner
    * - Closed-loop gain at 100 Hz
      - 64.8 to 66.8 dB
-     - 66.03, 66.04, 66.00 dB
-     - typical, slow, fast (CI 327158b ac)
-   * - First-stage peaking to 20 kHz
-     - none
-     - 0.38 dB
-     - typical (CI 327158b ac)
+     - 66.03, 66.03, 66.00 dB
+     - typical, slow, fast
    * - Input-referred offset before trim
      - +-200 uV
-     - -14.2, -13.1, -12.8 uV
-     - typical, slow, fast (CI 327158b idle)
+     - -1.4, -0.07, -0.13 uV
+     - typical, slow, fast
    * - Offset, ten fixed-seed mismatch samples
      - +-200 uV
-     - -80.7 to +138.8 uV
-     - typical (CI 327158b idle)
+     - -74.9 to +45.2 uV
+     - typical
    * - Supply current at 3.3 V, 27 C
      - 50 uA
-     - 35.7 uA
-     - typical (CI 327158b idle)
+     - 38.5 uA
+     - typical
    * - Average input noise, 1 Hz to 1 kHz
      - 450 nV/rtHz
-     - 297.9 nV/rtHz
-     - typical (CI 327158b noise, .noise estimate)
+     - 255.9 nV/rtHz (.noise estimate)
+     - typical
    * - Gain deviation over +-1 V of output
      - 1 %
-     - 0.34 %
-     - slow (CI 327158b sweep)
+     - 0.66 % (figure 2)
+     - slow
    * - Output for a 100 uV, 100 Hz input sine
      - 195 to 218.8 mV
-     - 201.2 mV
-     - typical (CI 327158b sine)
+     - 200.5 mV
+     - typical
    * - Residual pedestal after trim
      - +-0.25 mV
-     - -0.123 to +0.032 mV
-     - typical, slow, fast, three pedestals each (CI 327158b trim)
+     - TRIMRES
+     - typical, slow, fast, three pedestals each
    * - Gain after trim
      - 64.8 to 66.8 dB
-     - 66.05 to 66.21 dB
-     - typical, slow, fast, three pedestals each (CI 327158b trim)
+     - TRIMGAIN
+     - typical, slow, fast, three pedestals each
    * - Phase margins (first stage, nulling, autozero, second stage,
        DAC reference)
      - 45 deg
-     - 68.7 deg or more
-     - typical, slow, fast (CI 327158b loop benches)
+     - 68.9 deg or more
+     - typical, slow, fast
    * - Bias start-up after the supply ramp
      - 100 us
-     - 1.7 to 2.5 us
-     - typical, slow, fast (CI 327158b startup)
+     - 1.7 to 2.6 us
+     - typical, slow, fast
+   * - Settling after RST_N (project limit)
+     - 800 us
+     - 325, 535, 115 us
+     - typical, slow, fast
+   * - Correction range, -15 to +15 mV of main-amplifier offset (project
+       limit)
+     - +-200 uV remaining
+     - -100.2 to +99.4 uV
+     - typical, slow, fast
    * - Non-overlap gaps of the phases
      - 50 to 200 ns
-     - 74, 111, 158 ns
-     - fast, typical, slow (CI 327158b idle)
+     - 75, 112, 159 ns
+     - fast, typical, slow
    * - DAC step
      - none
      - 0.300 mV, codes 0 and 127 at -19.26 and +18.94 mV
-     - typical (DAC testbench of the block)
+     - typical (DAC testbench of the block, first cut)
+
+Figure 1 shows the drawn nulling amplifier (doc/nulling_amp_layout.png,
+332 by 171 um, four 2.5 pF holds along the top, each of two MIM units).
+
+.. figure:: nulling_amp_layout.png
+
+   Figure 1. Layout of the nulling amplifier.
+
+Figure 2 shows the chord gain of each output level of the clocked staircase
+against the gain about midscale, at slow with the sampling load connected
+(doc/gain_deviation.png, made by doc/plot_sweep.py from that run). The
+largest deviation is at -0.5 V, the plateau that follows the -1 V one. The
+first cut gave 0.34 % (CI run of commit 327158b); the cause of the increase
+has not been analysed.
+
+.. figure:: gain_deviation.png
+
+   Figure 2. Gain deviation over the output range, slow corner.
 
 5. Noise estimate
 =================

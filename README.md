@@ -26,36 +26,44 @@ OUT = VMID + (R4/R3)(1 + R2/R1)(ACT - TAP).
 
 ## Results
 
-The table gives the figures of the first cut. Each names the run that made
-it. All are from the schematic with estimated wire loads (no block is drawn
-yet, and no figure comes from the model), and the noise figure is a .noise
-estimate. Rows not yet met, and parts not yet built, are listed in
+The table gives the figures of this revision. Each names the run that made
+it. The nulling amplifier is simulated from its extracted layout
+(capacitance only) and the other blocks from their schematics with estimated
+wire loads. No figure comes from the model yet, and the noise figure is a
+.noise estimate. Rows not yet met, and parts not yet built, are listed in
 `signoff/pending`, which CI prints.
 
-"CI 327158b" names the CI run of commit 327158b (`signoff run
-signoff/readout.toml` from `.ci/run` on a fresh clone, 2026-12-22), and "sim"
-a single-bench run with `signoff sim signoff/readout.toml BENCH --corner
-CORNER`. Corners are typical (tt, 3.3 V, 27 C, common mode
-1.2 V), slow (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C, 0.8 V).
-Trim figures are given for pedestals of -18, +5 and +18 mV.
+"CI CIREF" names the CI run of commit CIREF (`signoff run` from `.ci/run`
+on a fresh clone, 2026-12-22). Corners are typical (tt, 3.3 V, 27 C, common
+mode 1.2 V), slow (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C,
+0.8 V). The margin is the distance from the nearest limit at the worst
+corner, as a share of that limit where the limit is a maximum.
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure (typical, slow, fast) | Margin at the worst corner | Run |
 |---|---|---|---|---|
-| Closed-loop gain at 100 Hz | 64.8 to 66.8 dB | 66.03, 66.04, 66.00 dB (typical, slow, fast) | CI 327158b | met |
-| Offset before trim | +-200 uV | -14.2, -13.1, -12.8 uV (typical, slow, fast) | CI 327158b | met; the loops still drift by about 7 uV over the last ten periods (design review R23) |
-| Offset, fixed-seed mismatch | +-200 uV | -80.7 to +138.8 uV (ten samples, typical) | CI 327158b | met; the stretch limit of +-100 uV is missed by sample 5 |
-| Supply current | 50 uA | 35.7 uA (typical) | CI 327158b | met |
-| Input noise, 1 Hz to 1 kHz | 450 nV/rtHz | 297.9 nV/rtHz (typical; .noise estimate, folding factor sqrt(2)) | CI 327158b | met |
-| Gain deviation over +-1 V | 1 % | 0.34 % (slow); 0.32 and 0.26 % at typical and fast | CI 327158b; sim sweep for typical and fast | met |
-| Sine output, 100 uV at 100 Hz | 195 to 218.8 mV | 201.2 mV (typical); 201.1 and 200.6 mV at slow and fast | CI 327158b; sim sine for slow and fast | met |
-| Residual pedestal after trim | +-0.25 mV | typical +0.025, -0.117, -0.038 mV; slow +0.032, -0.110, -0.020 mV; fast +0.026, -0.123, -0.062 mV | CI 327158b | met |
-| Trimmed gain | 64.8 to 66.8 dB | typical 66.15 to 66.16 dB, slow 66.05 dB, fast 66.21 dB | CI 327158b | met |
-| Phase margin, first stage | 45 deg | 82.4, 68.7, 102.3 deg | CI 327158b | met |
-| Phase margin, nulling loop | 45 deg | 83.6, 83.5, 83.8 deg | CI 327158b | met |
-| Phase margin, autozero loop | 45 deg | 88.9, 89.0, 88.8 deg | CI 327158b | met |
-| Phase margin, second stage | 45 deg | 76.8, 79.6, 76.0 deg | CI 327158b | met |
-| Phase margin, DAC reference | 45 deg | 80.2, 77.9, 82.3 deg | CI 327158b | met |
-| Bias start-up | 100 us | 2.1, 2.5, 1.7 us | CI 327158b | met |
+| Closed-loop gain at 100 Hz | 64.8 to 66.8 dB | 66.03, 66.03, 66.00 dB | 0.77 dB (typical) | CI CIREF |
+| Offset before trim | +-200 uV | -1.4, -0.07, -0.13 uV | 198.6 uV (typical) | CI CIREF |
+| Offset, ten fixed-seed mismatch samples | +-200 uV | -74.9 to +45.2 uV (typical) | 125.1 uV (sample 2); the stretch limit of +-100 uV is met too | CI CIREF |
+| Supply current at 3.3 V, 27 C | 50 uA | 38.5 uA (typical) | 23 % | CI CIREF |
+| Input noise, 1 Hz to 1 kHz | 450 nV/rtHz | 255.9 nV/rtHz (typical; .noise estimate, folding factor sqrt(2)) | 43 % | CI CIREF |
+| Gain deviation over +-1 V | 1 % | 0.66 % (slow) | 34 % | CI CIREF |
+| Sine output, 100 uV at 100 Hz | 195 to 218.8 mV | 200.5 mV (typical) | 5.5 mV | CI CIREF |
+TRIMROWS| Phase margin, first stage | 45 deg | 82.7, 69.0, 103.0 deg | 24.0 deg (slow) | CI CIREF |
+| Phase margin, nulling loop (extracted block) | 45 deg | 78.5, 81.9, 68.9 deg | 23.9 deg (fast) | CI CIREF |
+| Phase margin, autozero loop | 45 deg | 81.7, 82.5, 80.8 deg | 35.8 deg (fast) | CI CIREF |
+| Phase margin, second stage | 45 deg | 76.8, 79.6, 76.0 deg | 31.0 deg (fast) | CI CIREF |
+| Phase margin, DAC reference | 45 deg | 80.2, 77.9, 82.3 deg | 32.9 deg (slow) | CI CIREF |
+| Bias start-up | 100 us | 2.1, 2.6, 1.7 us | 97 % | CI CIREF |
+| Drawn nulling amplifier | 0 DRC errors, LVS match, pm_nulling 45 deg | clean, match, 78.5, 81.9, 68.9 deg | 23.9 deg (fast) | CI CIREF, signoff/nulling_amp.toml |
+
+The project's own rows are listed below, with the same runs.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Remaining offset with -15 to +15 mV of main-amplifier offset inserted | +-200 uV | typical -74.3 to +71.5 uV, slow -100.2 to +99.4 uV, fast -37.0 to +38.3 uV | CI CIREF |
+| Nulling loop's DC gain at +-15 mV of main-amplifier offset | 60 dB | 65.4 to 68.2, 66.9 to 67.6, 63.2 to 69.2 dB | CI CIREF |
+| Power-up settling after RST_N | 800 us | 324.9, 534.9, 114.9 us | CI CIREF |
+SATROWS
 
 In the CI log, loop_main and loop_nulling carry signoff's note that an
 operating point converged only by ngspice's transient fallback. That point is
