@@ -85,11 +85,13 @@ crossings: all
 	mkdir -p $(CROSSING_RUNS)
 	git describe --always --dirty > $(CROSSING_RUNS)/commit
 	date +%s > $(CROSSING_RUNS)/start
+	echo $(CROSSING_JOBS) > $(CROSSING_RUNS)/parallel
 	$(PYTHON) doc/make_crossings.py jobs $(CROSSINGS) $(CROSSING_BENCHES) \
 	  > $(CROSSING_RUNS)/jobs
 	xargs -P $(CROSSING_JOBS) -L 1 sh -c ' \
 	  corner=$$0 bench=$$1 folder=$(CROSSING_RUNS)/$$0; \
 	  at=; [ $$bench = trim ] && at="--at pedestal_mv=$(TRIM_PEDESTAL_MV)"; \
+	  [ $$bench = loop_nulling ] && at="--at vos_mv=0"; \
 	  mkdir -p $$folder; echo "== $$bench at $$corner"; \
 	  signoff sim $(CROSSINGS) $$bench --corner $$corner -j 1 --samples 0 $$at \
 	    --out $$folder/$$bench > $$folder/$$bench.out 2>&1; \

@@ -50,6 +50,20 @@ def test_figure_past_a_cut_line_fails():
     assert crossings.judge(run, "idle", "gap_12_ns", "x", ROWS).state == "failed"
 
 
+def test_figure_past_a_cut_line_is_read_from_the_deck_log():
+    text = "idle x: offset_uv=-12.5, idd_ua=30.1 and 2 more\n"
+    deck_log = "offset_uv = -99\ngap_12_ns = 112\ngap_21_ns = nan\n"
+    run = crossings.parse_run(text, "idle", "x", 0, deck_log)
+    assert crossings.judge(run, "idle", "gap_12_ns", "x", ROWS).value == pytest.approx(112)
+    assert crossings.judge(run, "idle", "offset_uv", "x", ROWS).value == pytest.approx(-12.5)
+    assert crossings.judge(run, "idle", "gap_21_ns", "x", ROWS).state == "failed"
+
+
+def test_deck_log_is_not_read_when_the_line_is_whole():
+    run = crossings.parse_run("idle x: offset_uv=-12.5\n", "idle", "x", 0, "gap_12_ns = 112\n")
+    assert crossings.judge(run, "idle", "gap_12_ns", "x", ROWS).state == "failed"
+
+
 def test_other_corner_is_not_taken():
     text = "loop_main ss_cold_3v0_cm1v6: pm_deg=78.958\n"
     run = crossings.parse_run(text, "loop_main", "ss_cold_3v0", 0)
