@@ -126,7 +126,7 @@ testbenches with an ideal 1 uA bias input, and are not sign-off figures.
 4. Electrical characteristics
 =============================
 
-The figures below come from the CI run of commit CIREF recorded in the
+The figures below come from the CI run of commit d0754f8 recorded in the
 README. The nulling amplifier is simulated from its extracted layout
 (capacitance only), the other blocks from their schematics with estimated
 wire loads. The corners are typical (tt, 3.3 V, 27 C, common mode 1.2 V),
@@ -172,11 +172,11 @@ pedestals of -18, +5 and +18 mV.
      - typical
    * - Residual pedestal after trim
      - +-0.25 mV
-     - TRIMRES
+     - -0.114 to +0.040 mV
      - typical, slow, fast, three pedestals each
    * - Gain after trim
      - 64.8 to 66.8 dB
-     - TRIMGAIN
+     - 65.87 to 66.02 dB
      - typical, slow, fast, three pedestals each
    * - Phase margins (first stage, nulling, autozero, second stage,
        DAC reference)
@@ -254,8 +254,9 @@ search rounds instead of truncating. Each bit holds its trial code for eight
 NCLK periods, then the comparator is strobed on an NCLK edge, and the bit is
 kept when OUT is above VMID. A search takes 71 NCLK periods (about 5.0 ms)
 from the synchronised TRIM edge; phi2 is held off for 4.375 ms of it (CI
-327158b trim, every run). During that time leakage moves the aux holds by
-up to 4.3 mV at fast (85 C); the trim bench waits twelve periods after phi2
+run of d0754f8, every trim run). During that time leakage moves the aux
+holds by a few millivolts at fast (85 C, 4.3 mV in the first cut); the trim
+bench waits twelve periods after phi2
 resumes before it reads the residual. SEARCH then returns low, phi2 resumes, and the residual
 pedestal is at most half a step (0.15 mV) plus the comparator offset over
 the gain. DONE and CODE hold until the next rising edge of TRIM, a rising
@@ -279,19 +280,19 @@ ends, as the correction_range and nulling_gain_range rows show.
 7. Verification status
 ======================
 
-Every transient bench finishes at every corner that its row names, and every
-row of the specification that has a bench is met on the schematic (CI run of
-commit 327158b). The stretch limit
-of +-100 uV on the mismatch offset is missed by one of the ten samples
-(138.8 uV).
+Every transient bench finishes at every corner that its row names and in all
+ten mismatch samples, and every row of the specification that has a bench is
+met, with the nulling amplifier simulated from its extracted layout (CI run
+of commit d0754f8). The stretch limit of +-100 uV on the offset is met by all
+ten samples. The drawn nulling amplifier passes DRC and LVS, and its own
+configuration signs off.
 
 The benches, their analyses and the figures that they print are listed in
 the architecture of the channel and in signoff/readout.toml. Every row that is
 not met yet, and every part of the specification not built yet, is listed in
 signoff/pending with its reason. Not built yet are the Python model, the
 self-checking logic bench and reset test, the OpenROAD flow of trim_sar, the
-Magic layout of nulling_amp with its extracted runs, the four planted faults,
-the production trim procedure, the bench of the correction range with
-inserted main-amplifier offsets, the power-up settling row, the runs from
-holds started at either end of their range, and the runs at the crossings of
-the specification's ranges.
+three planted faults other than the layout fault, the production trim
+procedure and the trim runs with inserted main-amplifier offsets. The CPU
+budgets of the sine and idle runs and of the whole CI run are missed, and two
+crossing runs of the nulling loop are open (doc/crossings.rst).

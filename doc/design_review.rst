@@ -177,7 +177,9 @@ The findings are listed in the following table.
        of a search; phi2 is held off as an extended phi1 for the rest of
        the search.
      - trim at -18, +5 and +18 mV, printing the largest AUXP and AUXN change
-       during the search
+       during the search, and the project's trim rows at +8 mV fast,
+       +9.2 mV typical and -14.3 mV slow, where a trial follows a saturated
+       one
    * - R17
      - The correction range is one-sided: positive main-amplifier offsets
        above about 8 mV are corrected only 14 to 16 times.

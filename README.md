@@ -33,7 +33,7 @@ wire loads. No figure comes from the model yet, and the noise figure is a
 .noise estimate. Rows not yet met, and parts not yet built, are listed in
 `signoff/pending`, which CI prints.
 
-"CI CIREF" names the CI run of commit CIREF (`signoff run` from `.ci/run`
+"CI d0754f8" names the CI run of commit d0754f8 (`signoff run` from `.ci/run`
 on a fresh clone, 2026-12-22). Corners are typical (tt, 3.3 V, 27 C, common
 mode 1.2 V), slow (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C,
 0.8 V). The margin is the distance from the nearest limit at the worst
@@ -41,35 +41,50 @@ corner, as a share of that limit where the limit is a maximum.
 
 | Row | Limit | Figure (typical, slow, fast) | Margin at the worst corner | Run |
 |---|---|---|---|---|
-| Closed-loop gain at 100 Hz | 64.8 to 66.8 dB | 66.03, 66.03, 66.00 dB | 0.77 dB (typical) | CI CIREF |
-| Offset before trim | +-200 uV | -1.4, -0.07, -0.13 uV | 198.6 uV (typical) | CI CIREF |
-| Offset, ten fixed-seed mismatch samples | +-200 uV | -74.9 to +45.2 uV (typical) | 125.1 uV (sample 2); the stretch limit of +-100 uV is met too | CI CIREF |
-| Supply current at 3.3 V, 27 C | 50 uA | 38.5 uA (typical) | 23 % | CI CIREF |
-| Input noise, 1 Hz to 1 kHz | 450 nV/rtHz | 255.9 nV/rtHz (typical; .noise estimate, folding factor sqrt(2)) | 43 % | CI CIREF |
-| Gain deviation over +-1 V | 1 % | 0.66 % (slow) | 34 % | CI CIREF |
-| Sine output, 100 uV at 100 Hz | 195 to 218.8 mV | 200.5 mV (typical) | 5.5 mV | CI CIREF |
-TRIMROWS| Phase margin, first stage | 45 deg | 82.7, 69.0, 103.0 deg | 24.0 deg (slow) | CI CIREF |
-| Phase margin, nulling loop (extracted block) | 45 deg | 78.5, 81.9, 68.9 deg | 23.9 deg (fast) | CI CIREF |
-| Phase margin, autozero loop | 45 deg | 81.7, 82.5, 80.8 deg | 35.8 deg (fast) | CI CIREF |
-| Phase margin, second stage | 45 deg | 76.8, 79.6, 76.0 deg | 31.0 deg (fast) | CI CIREF |
-| Phase margin, DAC reference | 45 deg | 80.2, 77.9, 82.3 deg | 32.9 deg (slow) | CI CIREF |
-| Bias start-up | 100 us | 2.1, 2.6, 1.7 us | 97 % | CI CIREF |
-| Drawn nulling amplifier | 0 DRC errors, LVS match, pm_nulling 45 deg | clean, match, 78.5, 81.9, 68.9 deg | 23.9 deg (fast) | CI CIREF, signoff/nulling_amp.toml |
+| Closed-loop gain at 100 Hz | 64.8 to 66.8 dB | 66.03, 66.03, 66.00 dB | 0.77 dB (typical) | CI d0754f8 |
+| Offset before trim | +-200 uV | -1.4, -0.07, -0.13 uV | 198.6 uV (typical) | CI d0754f8 |
+| Offset, ten fixed-seed mismatch samples | +-200 uV | -74.9 to +45.2 uV (typical) | 125.1 uV (sample 2); the stretch limit of +-100 uV is met too | CI d0754f8 |
+| Supply current at 3.3 V, 27 C | 50 uA | 38.5 uA (typical) | 23 % | CI d0754f8 |
+| Input noise, 1 Hz to 1 kHz | 450 nV/rtHz | 255.9 nV/rtHz (typical; .noise estimate, folding factor sqrt(2)) | 43 % | CI d0754f8 |
+| Gain deviation over +-1 V | 1 % | 0.66 % (slow) | 34 % | CI d0754f8 |
+| Sine output, 100 uV at 100 Hz | 195 to 218.8 mV | 200.5 mV (typical) | 5.5 mV | CI d0754f8 |
+| Residual pedestal after trim (-18, +5, +18 mV) | +-0.25 mV | typical +0.035, -0.110, -0.029 mV; slow +0.039, -0.106, -0.013 mV; fast +0.040, -0.114, -0.049 mV | 0.136 mV (fast, +5 mV) | CI d0754f8 |
+| Trimmed gain | 64.8 to 66.8 dB | typical 66.02 dB, slow 65.87 to 65.88 dB, fast 66.01 dB | 0.78 dB (typical) | CI d0754f8 |
+| Phase margin, first stage | 45 deg | 82.7, 69.0, 103.0 deg | 24.0 deg (slow) | CI d0754f8 |
+| Phase margin, nulling loop (extracted block) | 45 deg | 78.5, 81.9, 68.9 deg | 23.9 deg (fast) | CI d0754f8 |
+| Phase margin, autozero loop | 45 deg | 81.7, 82.5, 80.8 deg | 35.8 deg (fast) | CI d0754f8 |
+| Phase margin, second stage | 45 deg | 76.8, 79.6, 76.0 deg | 31.0 deg (fast) | CI d0754f8 |
+| Phase margin, DAC reference | 45 deg | 80.2, 77.9, 82.3 deg | 32.9 deg (slow) | CI d0754f8 |
+| Bias start-up | 100 us | 2.1, 2.6, 1.7 us | 97 % | CI d0754f8 |
+| Drawn nulling amplifier | 0 DRC errors, LVS match, pm_nulling 45 deg | clean, match, 78.5, 81.9, 68.9 deg | 23.9 deg (fast) | CI d0754f8, signoff/nulling_amp.toml |
 
 The project's own rows are listed below, with the same runs.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Remaining offset with -15 to +15 mV of main-amplifier offset inserted | +-200 uV | typical -74.3 to +71.5 uV, slow -100.2 to +99.4 uV, fast -37.0 to +38.3 uV | CI CIREF |
-| Nulling loop's DC gain at +-15 mV of main-amplifier offset | 60 dB | 65.4 to 68.2, 66.9 to 67.6, 63.2 to 69.2 dB | CI CIREF |
-| Power-up settling after RST_N | 800 us | 324.9, 534.9, 114.9 us | CI CIREF |
-SATROWS
+| Remaining offset with -15 to +15 mV of main-amplifier offset inserted | +-200 uV | typical -74.3 to +71.5 uV, slow -100.2 to +99.4 uV, fast -37.0 to +38.3 uV | CI d0754f8 |
+| Nulling loop's DC gain at +-15 mV of main-amplifier offset | 60 dB | 65.4 to 68.2, 66.9 to 67.6, 63.2 to 69.2 dB | CI d0754f8 |
+| Power-up settling after RST_N | 800 us | 324.9, 534.9, 114.9 us | CI d0754f8 |
+| Residual after a search whose early trial saturates the first stage | +-0.25 mV | -0.122 mV (+8 mV, fast), -0.116 mV (+9.2 mV, typical), +0.134 mV (-14.3 mV, slow) | CI d0754f8 |
+| Trimmed gain in those searches | 64.8 to 66.8 dB | 66.01, 66.02, 65.87 dB | CI d0754f8 |
 
-In the CI log, loop_main and loop_nulling carry signoff's note that an
-operating point converged only by ngspice's transient fallback. That point is
-the first of the phi2 tries, which lost the supply and was discarded (design
-notes 6.6); the figure comes from the next try. loop_dacref carries the same
-note for its own operating point.
+In the CI log, ac, loop_main, loop_nulling and loop_dacref carry signoff's
+note that an operating point converged only by ngspice's transient fallback.
+For the frozen-phase benches that point is a phi2 try that lost the supply
+and was discarded (design notes 6.6); the figure comes from the next try.
+
+Every clocked bench carries a step guard, a bench source with PWL corners in
+the 300 ns after each NCLK edge that caps the time step where clock_phases
+releases its latch (design notes 6.1 and 7.6). It is a simulation aid for a
+simulator failure, and it costs about a third more CPU.
+
+Outside CI, `make crossings` ran the shortest bench of each block at ten
+crossings of the specification's ranges (doc/crossings.rst). Of the 80 runs,
+79 met every limit; the nulling loop at ss with bcs passives stopped in its
+power-up transient. An earlier run of the same target, which still ran the
+nulling loop with +-15 mV inserted, gave 55.1 dB of nulling-loop gain at
++15 mV at ff with wcs passives, against the 60 dB of the project's row. Both
+are on the pending list.
 
 The nulling amplifier is drawn (`layout/nulling_amp.tcl`, figure in
 `doc/nulling_amp_layout.png`) and every channel bench simulates its extracted
@@ -112,28 +127,33 @@ that failed is on the pending list.
 
 ### CI run
 
-The CI run of commit 327158b took 1660 s (28 minutes) of wall time on 8
-cores on 2026-12-22 and ended in SIGNOFF OPEN with exit status 0: every row
-that has a bench was met, and what failed is on the pending list. The CI runs
-of the two commits before gave the same figures (the sine 201.2106 mV before
-its deck took pivrel = 0.1); the one of 7d3c789 gave no noise value (design
-notes 6.11) and ended in SIGNOFF FAIL, the one of 9a04031 in SIGNOFF OPEN
-after 1909 s. The CI run of ce11508, which moved the frozen-phase benches'
-power-up into one shared part, gave the same figures to the last digit and
-ended in SIGNOFF OPEN, exit status 0, after 1640 s. Each ngspice run has one thread, and up to eight ran at once;
-the times below are the wall times of the runs in the CI run of 327158b,
-which the single thread makes close to their CPU times.
+The CI run of commit d0754f8 took 2481 s (41 minutes) of wall time on 8
+cores on 2026-12-22 and ended in SIGNOFF OPEN with exit status 0:
+signoff/nulling_amp.toml gave SIGNOFF PASS, every row of the channel that has
+a bench was met, and what failed (the model, the logic bench and the flow) is
+on the pending list. The 35-minute budget of design review R14 is missed.
+For the last 16 minutes of that run, `make hold_starts` ran four simulations
+beside it on the same machine. The CI run of commit 665d552 (2212 s for the
+channel's sign-off, about 38 minutes in all, nothing beside it) is the
+cleaner timing; it failed only on the trim at slow and -18 mV (design notes
+7.7).
+
+Each ngspice run has one thread, and up to eight ran at once. The times
+below are the wall times of the runs in the CI run of d0754f8, which the
+single thread makes close to their CPU times.
 
 | Bench | Runs | Time of one run | Budget (design review R14) |
 |---|---|---|---|
-| trim | 9 | 370 to 408 s | 12 minutes |
-| sine | 1 | 978 s | 15 minutes |
-| sweep | 1 | 587 s | 15 minutes |
-| idle | 13 | 141 to 160 s | 4 minutes |
+| trim | 12 | 590 to 654 s | 12 minutes |
+| sine | 1 | 1365 s | 15 minutes |
+| sweep | 1 | 873 s | 15 minutes |
+| idle | 13 | 199 to 266 s | 4 minutes |
+| correction | 18 | 89 to 104 s | none |
 
-The sine run is over its budget by 9 %. signoff starts the runs in the order
-of the specification's rows, so the sine starts about thirteen minutes into
-the spec group, and its end sets the end of the CI run.
+The sine run is over its budget by 52 %, and four of the thirteen idle runs
+are over theirs (165 to 177 s in the CI run of 665d552). signoff starts the
+runs in the order of the specification's rows, so the sine starts about
+fourteen minutes into the spec group, and its end sets the end of the CI run.
 
 ## Layout of the repository
 
