@@ -2,7 +2,7 @@ Runs from disturbed hold nodes
 ==============================
 
 This page is written by ``make -j2 hold_starts`` (model/hold_table.py) from the
-runs of commit 2dd1ce9, and is not edited by hand.
+runs of commit d0754f8 for the trim runs and dc4ffa0 for the idle runs (idle.sp is the same in both), and is not edited by hand.
 
 1. Results
 ----------
@@ -22,23 +22,19 @@ Shifts are taken against the normal start at the same corner.
 +---------+--------------+-------------+-------------------+-----------------------+---------------+---------------+---------------------+------+
 | Corner  | Start        | Offset (uV) | Offset shift (uV) | Holds at release (mV) | Settling (us) | Residual (mV) | Residual shift (uV) | Code |
 +=========+==============+=============+===================+=======================+===============+===============+=====================+======+
-| typical | normal       | -14.21      | +0.00             | 0.00                  | 815           | -0.038        | +0.00               | 124  |
+| typical | normal       | -1.41       | +0.00             | 0.01                  | 325           | -0.029        | +0.00               | 124  |
 +---------+--------------+-------------+-------------------+-----------------------+---------------+---------------+---------------------+------+
-| typical | holds at 0 V | -14.21      | +0.00             | 0.00                  | 815           | -0.038        | +0.00               | 124  |
+| typical | holds at 0 V | -1.41       | +0.00             | 0.01                  | 325           | -0.029        | +0.00               | 124  |
 +---------+--------------+-------------+-------------------+-----------------------+---------------+---------------+---------------------+------+
-| typical | holds at VDD | -14.21      | +0.00             | 0.00                  | 815           | -0.038        | +0.00               | 124  |
+| typical | holds at VDD | -1.41       | +0.00             | 0.01                  | 325           | -0.029        | +0.00               | 124  |
 +---------+--------------+-------------+-------------------+-----------------------+---------------+---------------+---------------------+------+
-| typical | split        | -14.21      | +0.00             | 0.00                  | 815           | -0.038        | +0.00               | 124  |
+| typical | split        | -1.41       | +0.00             | 0.01                  | 325           | -0.029        | +0.00               | 124  |
 +---------+--------------+-------------+-------------------+-----------------------+---------------+---------------+---------------------+------+
-| slow    | normal       | -13.07      | +0.00             | 0.00                  | 675           | -0.020        | +0.00               | 124  |
+| slow    | normal       | -0.07       | +0.00             | 0.00                  | 535           | -0.013        | +0.00               | 124  |
 +---------+--------------+-------------+-------------------+-----------------------+---------------+---------------+---------------------+------+
-| slow    | holds at 0 V | -13.07      | +0.00             | 0.00                  | 675           | -0.020        | +0.00               | 124  |
+| slow    | holds at 0 V | -0.07       | +0.00             | 0.00                  | 535           | -0.013        | +0.00               | 124  |
 +---------+--------------+-------------+-------------------+-----------------------+---------------+---------------+---------------------+------+
-| slow    | holds at VDD | -13.07      | +0.00             | 0.00                  | 675           | -0.020        | +0.00               | 124  |
+| slow    | holds at VDD | -0.07       | +0.00             | 0.00                  | 535           | -0.013        | +0.00               | 124  |
 +---------+--------------+-------------+-------------------+-----------------------+---------------+---------------+---------------------+------+
-| slow    | split        | none        | none              | none                  | none          | -0.020        | +0.00               | 124  |
+| slow    | split        | -0.07       | +0.00             | 0.01                  | 535           | -0.013        | +0.00               | 124  |
 +---------+--------------+-------------+-------------------+-----------------------+---------------+---------------+---------------------+------+
-
-The following runs gave no figure:
-
-- idle at slow from split: transient stopped early; doAnalyses: TRAN:  Timestep too small; time = 0.000420163, timestep = 2.5e-18: trouble with string_diode-instance d.xact.d1
