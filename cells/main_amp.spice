@@ -36,21 +36,21 @@ XPATAIL2 asrc2 pbias  vdd    vdd    sg13_hv_pmos w=4.8u l=4u  as=2.4p  ad=2.4p  
 XPAUX1  folda  auxn   asrc1  asrc1  sg13_hv_pmos w=16u  l=4u  as=8p    ad=8p    ps=33u   pd=33u                  ; weak inversion, low vgs for headroom
 XPAUX2  foldb  auxp   asrc2  asrc2  sg13_hv_pmos w=16u  l=4u  as=8p    ad=8p    ps=33u   pd=33u                  ; weak inversion, low vgs for headroom
 XRA1     asrc1  ra1    vss    rppd   w=1u   l=590u                                                                   ; 16 x 153 k, 2.45 M sets alpha 50
-XRA2     ra1    ra2    vss    rppd   w=1u   l=590u
-XRA3     ra2    ra3    vss    rppd   w=1u   l=590u
-XRA4     ra3    ra4    vss    rppd   w=1u   l=590u
-XRA5     ra4    ra5    vss    rppd   w=1u   l=590u
-XRA6     ra5    ra6    vss    rppd   w=1u   l=590u
-XRA7     ra6    ra7    vss    rppd   w=1u   l=590u
-XRA8     ra7    ra8    vss    rppd   w=1u   l=590u
-XRA9     ra8    ra9    vss    rppd   w=1u   l=590u
-XRA10    ra9    ra10   vss    rppd   w=1u   l=590u
-XRA11    ra10   ra11   vss    rppd   w=1u   l=590u
-XRA12    ra11   ra12   vss    rppd   w=1u   l=590u
-XRA13    ra12   ra13   vss    rppd   w=1u   l=590u
-XRA14    ra13   ra14   vss    rppd   w=1u   l=590u
-XRA15    ra14   ra15   vss    rppd   w=1u   l=590u
-XRA16    ra15   asrc2  vss    rppd   w=1u   l=590u
+XRA2     ra1    ra2    vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA3     ra2    ra3    vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA4     ra3    ra4    vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA5     ra4    ra5    vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA6     ra5    ra6    vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA7     ra6    ra7    vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA8     ra7    ra8    vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA9     ra8    ra9    vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA10    ra9    ra10   vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA11    ra10   ra11   vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA12    ra11   ra12   vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA13    ra12   ra13   vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA14    ra13   ra14   vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA15    ra14   ra15   vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
+XRA16    ra15   asrc2  vss    rppd   w=1u   l=590u                                                                   ; unit of the 2.45 M
 
 * --------------------------------------------------------------------------
 *  Folded cascode
