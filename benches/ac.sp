@@ -63,6 +63,11 @@ echo "stage1_peaking_db = $&peaking"
 echo "stage1_10k_db = $&drop_10k"
 echo "stage1_20k_db = $&drop_20k"
 
+* response for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt channel_db stage1_db
+
 * The fallback operating point by transient starts the ramped supplies at
 * 0 V, so a point without the supply is no phi2 point at all.
 if $supply_error > 1e-3

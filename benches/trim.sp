@@ -151,5 +151,8 @@ echo "code = $&code"
 echo "search_ms = $&search_ms"
 echo "auxp_change_mv = $&auxp_change"
 echo "auxn_change_mv = $&auxn_change"
+
+* simulator work, read by the post script
+rusage traniter tranpoints
 .endc
 .end
