@@ -19,7 +19,7 @@ CROSSING_TABLE   := doc/crossings.rst
 TRIM_PEDESTAL_MV := 5
 CROSSING_JOBS    ?= 3
 
-.PHONY: all layout picture gain_plot test signoff pending check typical crossings crossings-table hold_starts clean
+.PHONY: all layout picture gain_plot test signoff pending check typical logic flow crossings crossings-table hold_starts clean
 .DELETE_ON_ERROR:
 
 
@@ -60,6 +60,14 @@ build/trim_sar.vvp: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 
 test:
 	$(PYTHON) -m pytest tests
+
+# trim logic by hand: Icarus bench and reset test, then the OpenROAD flow
+# (runs in build/logic and build/flow)
+logic:
+	tb/run.sh
+
+flow:
+	flow/run.sh
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -264,6 +264,37 @@ edge of LOAD, or a reset. Reset gives code 64 and precharges the four hold
 capacitors to vaux. A code stored elsewhere on the chip is restored through
 CODE_IN and LOAD.
 
+The sequence of one search is given in the following table, in NCLK periods
+from the rising edge that takes the synchronised TRIM (two to three periods
+after TRIM rises). The null controls change on falling edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (periods)
+     - Event
+   * - 0
+     - SEARCH, BUSY and the comparator enable rise, DONE falls, CODE is 64
+   * - 0.5 to 8.5
+     - null, input on ACT
+   * - 8.5
+     - null ends, phi2 is held off (freeze), the first trial sees TAP
+   * - 16, 25, 34, ..., 70
+     - strobe, one period wide, after each trial code has been held for
+       eight periods
+   * - 17, 26, ..., 71
+     - the bit is decided and the next trial code is set
+   * - 71
+     - DONE rises, SEARCH and BUSY fall
+   * - 71.5
+     - freeze falls and phi2 resumes
+
+The first trial sees TAP for 7.5 periods before its strobe, because its
+null ends on a falling edge. The output moves from the nulled level toward
+the first trial's value, so while the first stage is linear a short settling
+cannot reverse that decision. TRIM held high starts no further search, and a LOAD edge during a
+search is ignored.
+
 After RST_N rises the auto-zero loops settle from the precharged holds. The
 held output (the sampling load's node before each NCLK rising edge) stays
 within 10 uV input-referred of its final value from 325, 535 and 115 us after
