@@ -292,8 +292,8 @@ after TRIM rises). The null controls change on falling edges.
 The first trial sees TAP for 7.5 periods before its strobe, because its
 null ends on a falling edge. The output moves from the nulled level toward
 the first trial's value, so while the first stage is linear a short settling
-cannot reverse that decision. TRIM held high starts no further search, and a LOAD edge during a
-search is ignored.
+cannot reverse that decision. TRIM held high starts no further search, and a
+LOAD edge during a search is ignored.
 
 After RST_N rises the auto-zero loops settle from the precharged holds. The
 held output (the sampling load's node before each NCLK rising edge) stays
@@ -322,8 +322,50 @@ The benches, their analyses and the figures that they print are listed in
 the architecture of the channel and in signoff/readout.toml. Every row that is
 not met yet, and every part of the specification not built yet, is listed in
 signoff/pending with its reason. Not built yet are the Python model, the
-self-checking logic bench and reset test, the OpenROAD flow of trim_sar, the
-three planted faults other than the layout fault, the production trim
-procedure and the trim runs with inserted main-amplifier offsets. The CPU
-budgets of the sine and idle runs and of the whole CI run are missed, and two
-crossing runs of the nulling loop are open (doc/crossings.rst).
+two planted circuit faults, the production trim procedure and the trim runs
+with inserted main-amplifier offsets. The CPU budgets of the sine and idle
+runs and of the whole CI run are missed, and two crossing runs of the
+nulling loop are open (doc/crossings.rst).
+
+The trim logic is checked on its own, in Icarus and through the PDK's
+OpenROAD flow, with the results in the following table (signoff sim logic
+and signoff sim flow at commit dcae55e).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Limit
+   * - Self-checking bench, 420 searches against a behavioural channel and
+       comparator and a reference search
+     - 0 failures
+     - 0
+   * - Reset test, inputs at X, 0 and 1
+     - 0 unknown output bits
+     - 0
+   * - Detailed-route DRC markers and antenna violations
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - 20998.96 ns
+     - at least 0
+   * - Worst hold slack, slow and fast corners, 5 % derate
+     - 0.195 ns
+     - at least 0
+
+The bench covers every code from 0 to 127 with the pedestal on the code and
+5 uV either side of it, pedestals beyond the span, TRIM held high for 200
+periods past DONE, a reset in the middle of a search, a search followed by a
+reset and a load of the code it gave, a LOAD edge during a search, and a
+comparator that answers on the strobe edge or 0.9 period after it. The
+channel model settles with the 2 kHz pole at typical, and the comparator
+has an offset of 4 uV and 2 uV rms of noise from a fixed seed, input-referred.
+Every search is also checked for the null of eight periods, the freeze from
+the end of the null to half a period after DONE, null and freeze changing
+only on NCLK edges, seven strobes one period wide, each after eight periods
+of its trial code, and a length of 71 periods. The flow constrains NCLK at
+70 us with a fifth of the period for each port's outside delay, so the setup
+slack is set by the half-period paths to the null controls. The flow's LVS
+target fails as installed and is not run, and the flow's KLayout DRC is not
+run either.

@@ -82,8 +82,9 @@ module trim_sar_tb;
     end
 
     // The comparator latches on the rising edge of strobe and holds its
-    // answer until the next one. COMPARE_DELAY of zero gives the answer
-    // in the same time step as the strobe edge.
+    // answer until the next one. A compare_delay of zero gives the answer
+    // in the same time step as the strobe edge. With cmp_en low its bias
+    // is off, so the answer is X.
     integer seed = 7;
     real    compare_delay = 100.0;
     logic   decision;

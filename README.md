@@ -68,6 +68,23 @@ The project's own rows are listed below, with the same runs.
 | Residual after a search whose early trial saturates the first stage | +-0.25 mV | -0.122 mV (+8 mV, fast), -0.116 mV (+9.2 mV, typical), +0.134 mV (-14.3 mV, slow) | CI d0754f8 |
 | Trimmed gain in those searches | 64.8 to 66.8 dB | 66.01, 66.02, 65.87 dB | CI d0754f8 |
 
+The trim logic's rows are met in the runs named below, which run trim_sar
+alone in Icarus and through the PDK's OpenROAD flow (doc/datasheet.rst,
+section 7).
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Failures of the self-checking trim-search bench (420 searches) | 0 | 0 | signoff sim logic at dcae55e |
+| Output bits unknown after reset, inputs at X, 0 and 1 | 0 | 0 | signoff sim logic at dcae55e |
+| Routing violations of trim_sar | 0 | 0 | signoff sim flow at dcae55e |
+| Worst setup slack, slow and fast, 5 % derate | 0 ns | 20998.96 ns | signoff sim flow at dcae55e |
+| Worst hold slack, slow and fast, 5 % derate | 0 ns | 0.195 ns | signoff sim flow at dcae55e |
+
+The planted logic fault (`tb/faults/strobe_early.patch`, a trial cut to
+seven periods) is caught by the logic bench with 2942 failures
+(`signoff run signoff/readout.toml --only faults` at dcae55e, 182 s). The
+flow's LVS target fails as installed and is not run.
+
 In the CI log, ac, loop_main, loop_nulling and loop_dacref carry signoff's
 note that an operating point converged only by ngspice's transient fallback.
 For the frozen-phase benches that point is a phi2 try that lost the supply
@@ -88,8 +105,7 @@ are on the pending list.
 
 The nulling amplifier is drawn (`layout/nulling_amp.tcl`, figure in
 `doc/nulling_amp_layout.png`) and every channel bench simulates its extracted
-netlist (capacitance only). The Python model, the logic bench and the flow
-are not built yet.
+netlist (capacitance only). The Python model is not built yet.
 
 ## Commands
 
@@ -115,12 +131,17 @@ Longer runs outside CI, whose results are committed:
 | `make -j2 hold_starts` | idle and trim (+18 mV) at typical and slow, from holds at 0 V, at VDD and split | `doc/hold_starts.rst` |
 | `make picture` | the layout picture from the built GDS | `doc/nulling_amp_layout.png` |
 
+The trim logic can be run by hand, outside signoff: `make logic` runs the
+Icarus bench and reset test in `build/logic`, and `make flow` runs the
+OpenROAD flow in `build/flow` (about three minutes on one thread).
+
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 PDK (`$PDK_ROOT`), Icarus
 Verilog with its ngspice VPI module, Magic with the PDK's technology files,
-Python 3 with NumPy and pytest (KLayout's Python module for the layout
-picture), and
+OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) with OpenROAD,
+Yosys with its built-in read_slang and KLayout, Python 3 with NumPy and
+pytest (KLayout's Python module for the layout picture), and
 `signoff`, the project's sign-off command. signoff's last line is its verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
@@ -163,7 +184,9 @@ fourteen minutes into the spec group, and its end sets the end of the CI run.
 | layout/ | Magic script of the drawn nulling amplifier, its picture script and the planted layout fault |
 | benches/ | ngspice decks, one for each locked row's bench, with the shared parts `fixture.inc`, `loop_fixture.inc`, `phi2_point.inc` and the generated `nulling_clock.inc` |
 | rtl/ | `trim_sar` and its d_cosim wrapper |
-| model/ | Python measurement code (sine fit, gain deviation, hold-start table) |
+| tb/ | Icarus bench and reset test of `trim_sar`, their run script and the planted logic fault |
+| flow/ | OpenROAD-flow-scripts settings, SDC, slack script and run script of `trim_sar` |
+| model/ | Python measurement code (sine fit, gain deviation, hold-start table, flow figures) |
 | tests/ | pytest tests, with generated waveform cases in `tests/cases` |
 | signoff/ | sign-off configurations (channel and drawn nulling amplifier), the copied locked limits, pending list; `signoff/crossings/` holds the crossing corners, which CI does not run |
 | doc/ | datasheet, design review, design notes, the generated crossing and hold-start tables and the crossing table's generator |
