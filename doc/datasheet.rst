@@ -367,5 +367,6 @@ only on NCLK edges, seven strobes one period wide, each after eight periods
 of its trial code, and a length of 71 periods. The flow constrains NCLK at
 70 us with a fifth of the period for each port's outside delay, so the setup
 slack is set by the half-period paths to the null controls. The flow's LVS
-target fails as installed and is not run, and the flow's KLayout DRC is not
-run either.
+target is not run, because on this platform it compares nothing (it writes
+"LVS not supported on this platform" and exits 0), and the flow's KLayout
+DRC is not run either.

@@ -2,8 +2,10 @@
 # =============================================================================
 #  run.sh                       OpenROAD flow of trim_sar, routed and timed
 # =============================================================================
-# The flow stops at finish.  Its lvs target fails as installed and is not
-# run; the routing is judged by the detailed router's own DRC report.
+# The flow stops at finish.  Its lvs target is not run, because on this
+# platform it compares nothing: it writes 'LVS not supported on this
+# platform' into 6_lvs.lvsdb and exits 0.  The routing is judged by the
+# detailed router's own DRC report and the antenna check.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

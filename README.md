@@ -83,7 +83,9 @@ section 7).
 The planted logic fault (`tb/faults/strobe_early.patch`, a trial cut to
 seven periods) is caught by the logic bench with 2942 failures
 (`signoff run signoff/readout.toml --only faults` at dcae55e, 182 s). The
-flow's LVS target fails as installed and is not run.
+flow's LVS target is not run, because on this platform it compares
+nothing (it writes "LVS not supported on this platform" and exits 0); the
+flow's KLayout DRC is not run either.
 
 In the CI log, ac, loop_main, loop_nulling and loop_dacref carry signoff's
 note that an operating point converged only by ngspice's transient fallback.
