@@ -70,6 +70,26 @@ set offset      0.03
 # Spines sit left of the rows for the nets named here and right for the rest.
 set left_spines {vss azp}
 
+# Hold wiring.  Each pair of holds must see the same wiring capacitance,
+# because a mismatch turns the switch charge into offset.  The holds share
+# the track next to the row in each channel that they use, with a vss track
+# on its far side.  azp and azn come down beside the rows in metal5 over a
+# vss shield in metal4, and the tracks to the right-hand spines pass under
+# the shield.  The metal4 landing of each hold via is a 0.4 um square, for
+# the minimum metal4 area.
+set hold_nets      {azp auxp auxn azn}
+set shield_width   1.6
+set shield_gap     0.45
+set pad_size       0.4
+set hold_clearance 2.4
+
+# Below the holds of the switch row, nout keeps off the vdd track that runs
+# beside it to the spines, because the nulling output carries the charge of
+# its wiring from one phase into the next.
+array set track_order {
+    switches.diffusions {vaux vdd inp nout inn sense}
+}
+
 # -----------------------------------------------------------------------------
 #  Drawing helpers
 # -----------------------------------------------------------------------------
@@ -156,7 +176,8 @@ proc device_cell {key} {
 #  Rows
 # -----------------------------------------------------------------------------
 # Each entry: size key, nets of the diffusion strips from left to right, nets
-# of the gates from left to right, bulk net.  Strips and gates reach metal3
+# of the gates from left to right, bulk net, and "mirror" for a device drawn
+# as the mirror image of its generated cell.  Strips and gates reach metal3
 # tracks through metal2 stubs, gates in the channel above the row and
 # diffusions and bulk in the channel below it.
 
@@ -171,7 +192,7 @@ proc hold_switch {a b on onb mirror} {
     set flipped {}
     foreach device [lreverse $devices] {
         lassign $device key strips gates bulk
-        lappend flipped [list $key [lreverse $strips] $gates $bulk]
+        lappend flipped [list $key [lreverse $strips] $gates $bulk mirror]
     }
     return $flipped
 }
@@ -202,9 +223,9 @@ set switch_row [concat \
     [hold_switch inn sense phi1 phi1b 0] \
     [hold_switch inp sense phi2 phi2b 1] \
     [hold_switch vaux auxn phi2 phi2b 1] \
-    [list [list XNR {auxn vaux} rst vss]] \
+    [list [list XNR {auxn vaux} rst vss mirror]] \
     [hold_switch nout azn phi1 phi1b 1] \
-    [list [list XNR {azn vaux} rst vss]]]
+    [list [list XNR {azn vaux} rst vss mirror]]]
 
 set rows [list \
     [list switches {} $switch_row] \
@@ -222,7 +243,7 @@ set rows [list \
         {XPCL   {casl vdd}      pbias         vdd}]] \
     [list aux 1 [list \
         {XPATAIL {atail vdd}         pbias     vdd} \
-        {XPAUX   {folda atail foldb} {azn azp} atail} \
+        {XPAUX   {foldb atail folda} {azp azn} atail} \
         {XPMOC   {nout pout}         casp      vdd}]] \
     [list sinks {} [list \
         {XNREF  {ib vss}          ib       vss} \
@@ -249,6 +270,8 @@ tech unlock *
 # channel -> list of {net x} stub ends and drops; placed rows in order
 array set channel_ends {}
 set channels {}
+set shielded {}
+set shield_rows {}
 
 proc add_end {channel net x} {
     global channel_ends
@@ -265,13 +288,41 @@ proc stub {channel net x y} {
     add_end $channel $net $x
 }
 
+# Tracks of a channel from the top down, each a list of nets that share it
+proc track_groups {channel nets side} {
+    global hold_nets track_order
+    set holds {}
+    set others {}
+    foreach net $nets {
+        if {$net in $hold_nets} {
+            lappend holds $net
+        } elseif {$net ne "vss"} {
+            lappend others $net
+        }
+    }
+    if {$holds eq ""} {return [lmap net $nets {list $net}]}
+    if {[info exists track_order($channel)]} {
+        if {[lsort $others] ne [lsort $track_order($channel)]} {
+            error "$channel: track order $track_order($channel) for nets $others"
+        }
+        set others $track_order($channel)
+    }
+    set groups [lmap net $others {list $net}]
+    if {$side eq "gates"} {return [concat $groups [list vss $holds]]}
+    return [concat [list $holds vss] $groups]
+}
+
 # -----------------------------------------------------------------------------
 #  Hold capacitors
 # -----------------------------------------------------------------------------
 # Mirrored about x = 0, the axis of the aux pair XPAUX, so the two holds of
 # each aux pair see the same coupling to the phase lines.
 
-set cap_nets {azp azp auxp auxp auxn auxn azn azn}
+# The middle two holds take their top plates down 13 um off centre, so that
+# the auxp and auxn tracks stop short of the sense switches, which run on
+# opposite phases.
+set cap_nets   {azp azp auxp auxp auxn auxn azn azn}
+set drop_shift {0   0   0    -13  13   0    0   0}
 box values 0 0 0 0
 magic::gencell sg13g2::cap_cmim scratch w $cap_side l $cap_side
 set cap_def [instance list celldef scratch]
@@ -289,13 +340,14 @@ for {set index 0} {$index < $cap_count} {incr index} {
     getcell $cap_def child 0 0 parent ${x}um 0um
 
     # top plate down to metal4, clear of the bottom plate
-    paint_box metal6 [expr {$x - 0.9}] [expr {-$cap_half + 2.0}] \
-        [expr {$x + 0.9}] [expr {-$cap_half - 2.5}]
-    paint_via via5 $x [expr {-$cap_half - 1.6}] 0.5
-    paint_box metal5 [expr {$x - 0.5}] [expr {-$cap_half - 2.1}] \
-        [expr {$x + 0.5}] [expr {-$cap_half - 3.5}]
-    paint_via via4 $x [expr {-$cap_half - 3.2}] 0.1
-    lappend cap_drops [list [lindex $cap_nets $index] $x [expr {-$cap_half - 3.2}]]
+    set drop [expr {$x + [lindex $drop_shift $index]}]
+    paint_box metal6 [expr {$drop - 0.9}] [expr {-$cap_half + 2.0}] \
+        [expr {$drop + 0.9}] [expr {-$cap_half - 2.5}]
+    paint_via via5 $drop [expr {-$cap_half - 1.6}] 0.5
+    paint_box metal5 [expr {$drop - 0.5}] [expr {-$cap_half - 2.1}] \
+        [expr {$drop + 0.5}] [expr {-$cap_half - 3.5}]
+    paint_via via4 $drop [expr {-$cap_half - 3.2}] 0.1
+    lappend cap_drops [list [lindex $cap_nets $index] $drop [expr {-$cap_half - 3.2}]]
 
     # bottom plates joined above the row
     paint_box metal5 [expr {$x - $cap_half}] [expr {$cap_half - 0.5}] \
@@ -348,55 +400,77 @@ foreach row $rows {
     }
     set gate_channel "$row_name.gates"
     set diff_channel "$row_name.diffusions"
+    set gate_tracks [track_groups $gate_channel $gate_nets gates]
+    set diff_tracks [track_groups $diff_channel $diff_nets diffusions]
     set gate_top $y_cursor
-    set gate_height [expr {[llength $gate_nets] * $track_pitch + $track_pitch}]
+    set gate_height [expr {[llength $gate_tracks] * $track_pitch + $track_pitch}]
     set row_top [expr {$gate_top - $gate_height - $row_margin}]
     set row_bottom [expr {$row_top - $height}]
     set diff_top [expr {$row_bottom - $row_margin}]
-    set diff_height [expr {[llength $diff_nets] * $track_pitch + $track_pitch}]
+    set diff_height [expr {[llength $diff_tracks] * $track_pitch + $track_pitch}]
     set y_cursor [expr {$diff_top - $diff_height}]
 
-    set index 0
-    foreach net $gate_nets {
-        dict set track_y $gate_channel $net [expr {$gate_top - $track_pitch * (1 + $index)}]
-        incr index
-    }
-    set index 0
-    foreach net $diff_nets {
-        dict set track_y $diff_channel $net [expr {$diff_top - $track_pitch * (1 + $index)}]
-        incr index
+    foreach channel [list $gate_channel $diff_channel] top [list $gate_top $diff_top] \
+        tracks [list $gate_tracks $diff_tracks] {
+        set index 0
+        foreach group $tracks {
+            foreach net $group {
+                dict set track_y $channel $net [expr {$top - $track_pitch * (1 + $index)}]
+            }
+            if {[llength $group] > 1 || $group in $hold_nets} {
+                lappend shielded $channel
+            }
+            incr index
+        }
     }
     lappend channels $gate_channel $diff_channel
 
     foreach item $placed {
         lassign $item left device cell
-        lassign $device key strips gates bulk
+        lassign $device key strips gates bulk mirror
         lassign $cell def bbox strip_x strip_y pitch gate_y nf
         set origin_x [expr {$left + $shift - [lindex $bbox 0]}]
         set origin_y [expr {$row_bottom - [lindex $bbox 1]}]
-        set row_extent [expr {max($row_extent, abs($left + $shift), \
-            abs($origin_x + [lindex $bbox 2]))}]
-        getcell $def child 0 0 parent ${origin_x}um ${origin_y}um
+        set low [expr {$origin_x + [lindex $bbox 0]}]
+        set high [expr {$origin_x + [lindex $bbox 2]}]
+        set row_extent [expr {max($row_extent, abs($low), abs($high))}]
         if {[llength $strips] != $nf + 1 || [llength $gates] != $nf} {
             error "$key: [llength $strips] strips and [llength $gates] gates for $nf fingers"
         }
 
-        # diffusion strips and bulk down, gates up
-        set index 0
-        foreach net $strips {
+        # terminal positions of the cell as generated
+        set strip_xs {}
+        for {set index 0} {$index <= $nf} {incr index} {
             set x [expr {$origin_x + $strip_x + $index * $pitch}]
             if {$nf == 1} {set x [expr {$x + ($index == 0 ? -$offset : $offset)}]}
-            stub $diff_channel $net $x [expr {$origin_y + $strip_y}]
-            incr index
+            lappend strip_xs $x
         }
-        stub $diff_channel $bulk [expr {$origin_x + [lindex $bbox 0]}] $origin_y
-        set index 0
-        foreach net $gates {
-            set x [expr {$origin_x + $strip_x + ($index + 0.5) * $pitch}]
+        set gate_xs {}
+        for {set index 0} {$index < $nf} {incr index} {
+            lappend gate_xs [expr {$origin_x + $strip_x + ($index + 0.5) * $pitch}]
+        }
+        set bulk_x $low
+
+        # A mirrored device is the cell flipped about its own centre, so that
+        # its guard-ring contact and strips face the axis as on the left.
+        if {$mirror eq "mirror"} {
+            getcell $def h child 0 0 parent [expr {$low + $high - $origin_x}]um ${origin_y}um
+            set strip_xs [lreverse [lmap x $strip_xs {expr {$low + $high - $x}}]]
+            set gate_xs [lreverse [lmap x $gate_xs {expr {$low + $high - $x}}]]
+            set bulk_x $high
+        } else {
+            getcell $def child 0 0 parent ${origin_x}um ${origin_y}um
+        }
+
+        # diffusion strips and bulk down, gates up
+        foreach net $strips x $strip_xs {
+            stub $diff_channel $net $x [expr {$origin_y + $strip_y}]
+        }
+        stub $diff_channel $bulk $bulk_x $origin_y
+        foreach net $gates x $gate_xs {
             stub $gate_channel $net $x [expr {$origin_y + $gate_y}]
             paint_box metal2 [expr {$x - $stub / 2.0}] [expr {$origin_y - $gate_y}] \
                 [expr {$x + $stub / 2.0}] [expr {$origin_y - $gate_y - 0.6}]
-            incr index
         }
     }
 }
@@ -413,7 +487,8 @@ foreach drop $cap_drops {
 # -----------------------------------------------------------------------------
 #  Tracks and spines
 # -----------------------------------------------------------------------------
-# A net on more than one channel gets a metal4 spine beside the rows.
+# A net on more than one channel gets a spine beside the rows, in metal4 or,
+# for a hold, in metal5 over its shield.
 
 set extent [expr {max($row_extent, $cap_right) + 3.0}]
 array set uses {}
@@ -426,23 +501,30 @@ foreach channel $channels {
         }
     }
 }
+
+# hold spines next to the rows, the others clear of their shields
 set left_count 0
 set right_count 0
 array set spine_x {}
 foreach net [lsort [array names uses]] {
     if {[llength $uses($net)] < 2 && $net ne "vss"} {continue}
-    if {$net in $left_spines} {
-        set spine_x($net) [expr {-$extent - $left_count * $spine_pitch}]
+    set side [expr {$net in $left_spines ? -1 : 1}]
+    if {$net in $hold_nets} {
+        set spine_x($net) [expr {$side * $extent}]
+    } elseif {$side < 0} {
+        set spine_x($net) [expr {-$extent - $hold_clearance - $left_count * $spine_pitch}]
         incr left_count
     } else {
-        set spine_x($net) [expr {$extent + $right_count * $spine_pitch}]
+        set spine_x($net) [expr {$extent + $hold_clearance + $right_count * $spine_pitch}]
         incr right_count
     }
 }
+set shield_reach [expr {$extent + $shield_width / 2.0}]
 
 array set spine_span {}
 foreach channel $channels {
     if {![info exists channel_ends($channel)]} {continue}
+    set hold_spans {}
     foreach net [dict keys [dict get $track_y $channel]] {
         set xs {}
         foreach end $channel_ends($channel) {
@@ -454,10 +536,43 @@ foreach channel $channels {
             paint_via via3 $spine_x($net) $y [expr {$via_box / 2.0}]
             lappend spine_span($net) $y
         }
-        horizontal metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-        if {![info exists port_at($net)]} {
-            set port_at($net) [list [tcl::mathfunc::min {*}$xs] $y]
+        if {$net eq "vss" && $channel in $shielded} {
+            lappend xs -$shield_reach $shield_reach
+            lappend shield_rows $y
         }
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        horizontal metal3 $y $low $high
+        if {$net in $hold_nets} {
+            foreach span $hold_spans {
+                if {$low < [lindex $span 1] + $track_pitch && $high > [lindex $span 0] - $track_pitch} {
+                    error "$channel: $net overlaps another hold on the shared track"
+                }
+            }
+            lappend hold_spans [list $low $high]
+        }
+        if {![info exists port_at($net)]} {
+            set port_at($net) [list $low $y]
+        }
+    }
+}
+
+# hold spines over their shields, which the vss tracks join
+foreach net $hold_nets {
+    if {![info exists spine_x($net)]} {continue}
+    set x $spine_x($net)
+    set ys $spine_span($net)
+    set top [tcl::mathfunc::max {*}$ys]
+    set bottom [tcl::mathfunc::min {*}$ys]
+    vertical metal5 $x $bottom $top
+    foreach y $ys {
+        paint_via via4 $x $y [expr {$via_box / 2.0}]
+        paint_via metal4 $x $y [expr {$pad_size / 2.0}]
+    }
+    paint_box metal4 [expr {$x - $shield_width / 2.0}] [expr {$bottom + $shield_gap}] \
+        [expr {$x + $shield_width / 2.0}] [expr {$top - $shield_gap}]
+    foreach y $shield_rows {
+        if {$y > $bottom && $y < $top} {paint_via via3 $x $y [expr {$via_box / 2.0}]}
     }
 }
 
@@ -469,6 +584,7 @@ paint_via via4 $spine_x(vss) [expr {$plate_top - 1.0}] 0.1
 lappend spine_span(vss) [expr {$plate_top - 1.0}]
 
 foreach net [array names spine_x] {
+    if {$net in $hold_nets} {continue}
     set ys $spine_span($net)
     vertical metal4 $spine_x($net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
@@ -481,8 +597,14 @@ set ports {vdd vss inp inn auxp auxn azp azn phi1 phi1b phi2 phi2b vaux ib rst}
 set index 1
 foreach net $ports {
     lassign $port_at($net) x y
-    horizontal metal3 $y [expr {$x - 1.0}] $x
-    set x [expr {$x - 0.8}]
+
+    # hold labels sit on their tracks, which keeps each pair alike
+    if {$net in $hold_nets} {
+        set x [expr {$x + 0.8}]
+    } else {
+        horizontal metal3 $y [expr {$x - 1.0}] $x
+        set x [expr {$x - 0.8}]
+    }
     box values ${x}um ${y}um ${x}um ${y}um
     label $net c metal3
     port make $index
