@@ -206,7 +206,9 @@ pedestals of -18, +5 and +18 mV.
      - typical (DAC testbench of the block, first cut)
 
 Figure 1 shows the drawn nulling amplifier (doc/nulling_amp_layout.png,
-332 by 171 um, four 2.5 pF holds along the top, each of two MIM units).
+334 by 169 um, four 2.5 pF holds along the top, each of two MIM units, from
+the layout of commit 7b9f419). The two holds of each pair see the same
+wiring capacitance within 0.1 % (design notes, section 7.11).
 
 .. figure:: nulling_amp_layout.png
 
