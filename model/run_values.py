@@ -18,21 +18,27 @@ class RunFolderError(ValueError):
     """The run folder lacks a file or a value that a plot needs."""
 
 
-def read_values(path):
-    """Rows of a signoff values.csv as (row, where, value) tuples."""
+def read_records(path):
+    """Rows of a signoff values.csv as (row, where, value, netlist) tuples."""
     if not path.is_file():
         raise RunFolderError(f"{path}: no such file")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise RunFolderError(f"{path}: no row, where and value columns")
-        values = []
+        records = []
         for record in reader:
             try:
-                values.append((record["row"], record["where"], float(record["value"])))
+                value = float(record["value"])
             except (TypeError, ValueError):
                 raise RunFolderError(f"{path}: unreadable value in {record}") from None
-    return values
+            records.append((record["row"], record["where"], value, record.get("netlist") or ""))
+    return records
+
+
+def read_values(path):
+    """Rows of a signoff values.csv as (row, where, value) tuples."""
+    return [record[:3] for record in read_records(path)]
 
 
 def mismatch_offsets(values):
