@@ -19,7 +19,7 @@ CROSSING_TABLE   := doc/crossings.rst
 TRIM_PEDESTAL_MV := 5
 CROSSING_JOBS    ?= 3
 
-.PHONY: all layout picture gain_plot test signoff pending check typical logic flow crossings crossings-table hold_starts clean
+.PHONY: all layout picture results plots test signoff pending check typical logic flow crossings crossings-table hold_starts clean
 .DELETE_ON_ERROR:
 
 
@@ -35,12 +35,18 @@ build/layout/nulling_amp.gds: layout/nulling_amp.tcl
 	  || { cat magic.log; exit 1; }
 	test -s $@
 
-# gain-deviation plot for the datasheet, from the slow sweep run of the last
-# signoff run (matplotlib from doc/requirements-plots.txt)
-SWEEP_RUN ?= build/signoff/readout/spec/sweep/slow
-SWEEP_LABEL ?= sweep at slow, $(shell git describe --always)
-gain_plot:
-	$(PYTHON) doc/plot_sweep.py $(SWEEP_RUN) doc/gain_deviation.png "$(SWEEP_LABEL)"
+# datasheet table, README results and plots from a finished signoff run
+# (plots need matplotlib from doc/requirements-plots.txt)
+RUN      ?= build/signoff/readout
+RUN_NAME ?= CI run of $(shell git describe --always)
+results:
+	$(PYTHON) -m model.characteristics signoff/readout.toml $(RUN) doc/characteristics.rst \
+	  "$(RUN_NAME)" README.md
+
+plots:
+	$(PYTHON) doc/plot_datasheet.py $(RUN) doc "$(RUN_NAME)"
+	$(PYTHON) doc/plot_sweep.py $(RUN)/spec/sweep/slow doc/gain_deviation.png \
+	  "$(RUN_NAME), sweep at slow"
 
 # layout picture for the documents, committed with its generator
 picture: doc/nulling_amp_layout.png

@@ -74,7 +74,38 @@ The hold nodes AZP, AZN, AUXP and AUXN are ports of the analog top level so
 that testbenches can set their operating point. They are left open in the
 macro.
 
-3. Blocks
+3. Operating ranges
+===================
+
+The macro is specified and simulated over the ranges in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VDD
+     - 3.0 to 3.6 V
+   * - VDDD
+     - 1.08 to 1.32 V
+   * - Ambient temperature
+     - -20 to 85 C
+   * - Common mode of ACT and BLIND
+     - 0.8 to 1.6 V
+   * - Pedestal ACT - BLIND
+     - -18 to +18 mV (DAC span -19.26 to +18.94 mV)
+   * - VREF
+     - 1.2 V
+   * - NCLK
+     - 14.28 kHz, 1.2 V CMOS
+   * - Load on OUT
+     - the next stage's sampling load, 2 pF reset to VMID every half period
+
+Every analog device is one of the PDK's 3.3 V sg13_hv transistors, rppd or
+rhigh resistors or cap_cmim capacitors. No stress or overvoltage simulation
+has been run, so no absolute maximum rating beyond these ranges is given.
+
+4. Blocks
 =========
 
 The blocks are one SPICE file each under cells/, and are listed below with
@@ -97,7 +128,7 @@ the supply current measured in their own testbenches at the typical corner.
        measured alone)
    * - nulling_amp
      - PMOS-input folded cascode with 1:1 output mirrors, own aux pair,
-       CMOS hold switches, four 2.5 pF holds; drawn in Magic (figure 1)
+       CMOS hold switches, four 2.5 pF holds; drawn in Magic (figure 5)
      - 5.9 uA in the first cut; the 1:1 mirrors and the output cascode's
        bias add about 2.5 uA (not measured alone)
    * - clock_phases
@@ -123,109 +154,27 @@ the supply current measured in their own testbenches at the typical corner.
 The block currents other than bias come from the blocks' own first-cut
 testbenches with an ideal 1 uA bias input, and are not sign-off figures.
 
-4. Electrical characteristics
+5. Electrical characteristics
 =============================
 
-The figures below come from the CI run of commit d0754f8 recorded in the
-README. The nulling amplifier is simulated from its extracted layout
-(capacitance only), the other blocks from their schematics with estimated
-wire loads. The corners are typical (tt, 3.3 V, 27 C, common mode 1.2 V),
-slow (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C, 0.8 V).
+The characteristics are listed in the following table, generated from the
+values of the CI run that it names (doc/characteristics.rst, written by
+`make results` with model/characteristics.py). Each row is the
+specification's or the project's, at typical (tt, 3.3 V, 27 C, common mode
+1.2 V), slow (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C, 0.8 V),
+with the ten fixed-seed mismatch samples at typical where the row asks for
+them. Where a row runs at several pedestals or inserted offsets, a cell gives
+the range. The margin is the least distance of any figure inside its limits,
+in the row's unit. In the source column, "channel" is a whole-channel run in
+which the nulling amplifier is simulated from its extracted layout
+(capacitance only) and the other blocks from their schematics with estimated
+wire loads, "drawn block" is the extracted nulling amplifier alone, "logic"
+is the trim logic in Icarus or the OpenROAD flow, and "model" is the Python
+model. The noise figure is a .noise estimate (section 6).
 
-The characteristics are listed in the following table. Trim figures are for
-pedestals of -18, +5 and +18 mV.
+.. include:: characteristics.rst
 
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Limit
-     - Value
-     - Corner
-   * - Closed-loop gain at 100 Hz
-     - 64.8 to 66.8 dB
-     - 66.03, 66.03, 66.00 dB
-     - typical, slow, fast
-   * - Input-referred offset before trim
-     - +-200 uV
-     - -1.4, -0.07, -0.13 uV
-     - typical, slow, fast
-   * - Offset, ten fixed-seed mismatch samples
-     - +-200 uV
-     - -74.9 to +45.2 uV
-     - typical
-   * - Supply current at 3.3 V, 27 C
-     - 50 uA
-     - 38.5 uA
-     - typical
-   * - Average input noise, 1 Hz to 1 kHz
-     - 450 nV/rtHz
-     - 255.9 nV/rtHz (.noise estimate)
-     - typical
-   * - Gain deviation over +-1 V of output
-     - 1 %
-     - 0.66 % (figure 2)
-     - slow
-   * - Output for a 100 uV, 100 Hz input sine
-     - 195 to 218.8 mV
-     - 200.5 mV
-     - typical
-   * - Residual pedestal after trim
-     - +-0.25 mV
-     - -0.114 to +0.040 mV
-     - typical, slow, fast, three pedestals each
-   * - Gain after trim
-     - 64.8 to 66.8 dB
-     - 65.87 to 66.02 dB
-     - typical, slow, fast, three pedestals each
-   * - Phase margins (first stage, nulling, autozero, second stage,
-       DAC reference)
-     - 45 deg
-     - 68.9 deg or more
-     - typical, slow, fast
-   * - Bias start-up after the supply ramp
-     - 100 us
-     - 1.7 to 2.6 us
-     - typical, slow, fast
-   * - Settling after RST_N (project limit)
-     - 800 us
-     - 325, 535, 115 us
-     - typical, slow, fast
-   * - Correction range, -15 to +15 mV of main-amplifier offset (project
-       limit)
-     - +-200 uV remaining
-     - -100.2 to +99.4 uV
-     - typical, slow, fast
-   * - Non-overlap gaps of the phases
-     - 50 to 200 ns
-     - 75, 112, 159 ns
-     - fast, typical, slow
-   * - DAC step
-     - none
-     - 0.300 mV, codes 0 and 127 at -19.26 and +18.94 mV
-     - typical (DAC testbench of the block, first cut)
-
-Figure 1 shows the drawn nulling amplifier (doc/nulling_amp_layout.png,
-334 by 169 um, four 2.5 pF holds along the top, each of two MIM units, from
-the layout of commit 7b9f419). The two holds of each pair see the same
-wiring capacitance within 0.1 % (design notes, section 7.11).
-
-.. figure:: nulling_amp_layout.png
-
-   Figure 1. Layout of the nulling amplifier.
-
-Figure 2 shows the chord gain of each output level of the clocked staircase
-against the gain about midscale, at slow with the sampling load connected
-(doc/gain_deviation.png, made by doc/plot_sweep.py from that run). The
-largest deviation is at -0.5 V, the plateau that follows the -1 V one. The
-first cut gave 0.34 % (CI run of commit 327158b); the cause of the increase
-has not been analysed.
-
-.. figure:: gain_deviation.png
-
-   Figure 2. Gain deviation over the output range, slow corner.
-
-5. Noise estimate
+6. Noise estimate
 =================
 
 ngspice has no periodic noise analysis, so the noise figure is a .noise
@@ -241,7 +190,49 @@ operation, so the estimate is conservative twice over. The average is the
 integrated input noise from 1 Hz to 1 kHz divided by the square root of the
 bandwidth.
 
-6. Trim search
+7. Typical curves
+=================
+
+The curves below are drawn by doc/plot_datasheet.py and doc/plot_sweep.py
+(`make plots`) from the CI run named in each title, and the layout by
+layout/draw_picture.py (`make picture`).
+
+Figure 1 shows the closed-loop gain against frequency at the three corners,
+from the frozen-phi2 .ac analysis of the ac bench.
+
+.. figure:: gain_response.png
+
+   Figure 1. Closed-loop gain against frequency.
+
+Figure 2 shows the input offset of the ten fixed-seed mismatch samples.
+
+.. figure:: offset_samples.png
+
+   Figure 2. Offset of the mismatch samples, typical.
+
+Figure 3 shows the residual pedestal after the trim search against the
+pedestal, at every corner and pedestal that a row runs. The dashed lines are
+the specification's limit and the dotted lines half a DAC step.
+
+.. figure:: trim_residual.png
+
+   Figure 3. Residual pedestal after trim.
+
+Figure 4 shows the chord gain of each output level of the clocked staircase
+against the gain about midscale, at slow with the sampling load connected.
+
+.. figure:: gain_deviation.png
+
+   Figure 4. Gain deviation over the output range, slow corner.
+
+Figure 5 shows the drawn nulling amplifier (334 by 169 um, four 2.5 pF holds
+along the top, each of two MIM units).
+
+.. figure:: nulling_amp_layout.png
+
+   Figure 5. Layout of the nulling amplifier.
+
+8. Trim search
 ==============
 
 TRIM is synchronised to NCLK, and one rising edge runs one search. From
@@ -310,24 +301,8 @@ The correction reaches at least +-15 mV of main-amplifier offset of either
 sign at every corner, with the nulling loop's DC gain above 60 dB at both
 ends, as the correction_range and nulling_gain_range rows show.
 
-7. Verification status
-======================
-
-Every transient bench finishes at every corner that its row names and in all
-ten mismatch samples, and every row of the specification that has a bench is
-met, with the nulling amplifier simulated from its extracted layout (CI run
-of commit d0754f8). The stretch limit of +-100 uV on the offset is met by all
-ten samples. The drawn nulling amplifier passes DRC and LVS, and its own
-configuration signs off.
-
-The benches, their analyses and the figures that they print are listed in
-the architecture of the channel and in signoff/readout.toml. Every row that is
-not met yet, and every part of the specification not built yet, is listed in
-signoff/pending with its reason. Not built yet are the Python model, the
-two planted circuit faults, the production trim procedure and the trim runs
-with inserted main-amplifier offsets. The CPU budgets of the sine and idle
-runs and of the whole CI run are missed, and two crossing runs of the
-nulling loop are open (doc/crossings.rst).
+9. Trim logic
+=============
 
 The trim logic is checked on its own, in Icarus and through the PDK's
 OpenROAD flow, with the results in the following table (signoff sim logic
@@ -372,3 +347,24 @@ slack is set by the half-period paths to the null controls. The flow's LVS
 target is not run, because on this platform it compares nothing (it writes
 "LVS not supported on this platform" and exits 0), and the flow's KLayout
 DRC is not run either.
+
+
+10. Verification status
+=======================
+
+Every transient bench finishes at every corner that its row names and in all
+ten mismatch samples, and every row of the specification that has a bench is
+met, with the nulling amplifier simulated from its extracted layout (CI run
+of commit d0754f8). The stretch limit of +-100 uV on the offset is met by all
+ten samples. The drawn nulling amplifier passes DRC and LVS, and its own
+configuration signs off.
+
+The benches, their analyses and the figures that they print are listed in
+the architecture of the channel and in signoff/readout.toml. Every row that is
+not met yet, and every part of the specification not built yet, is listed in
+signoff/pending with its reason. Not built yet are the Python model, the
+two planted circuit faults, the production trim procedure and the trim runs
+with inserted main-amplifier offsets. The CPU budgets of the sine and idle
+runs and of the whole CI run are missed, and two crossing runs of the
+nulling loop are open (doc/crossings.rst).
+

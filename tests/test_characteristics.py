@@ -70,3 +70,13 @@ def test_included_rows_come_first(tmp_path):
 def test_missing_config_fails(tmp_path):
     with pytest.raises(RunFolderError, match="no such file"):
         read_rows(tmp_path / "none.toml")
+
+
+def test_markdown_block_is_spliced_once():
+    from model.characteristics import BEGIN, END, markdown, splice
+    block = markdown([GAIN], [("gain", "typical", 66.0, "schematic")], "test run")
+    text = splice(f"head\n{BEGIN}\nold\n{END}\ntail\n", block)
+    assert text.startswith("head\n" + BEGIN) and text.endswith(END + "\ntail\n")
+    assert "| Gain (gain) | at least 64.80, at most 66.80 | dB | 66.00 |" in text
+    with pytest.raises(RunFolderError, match="marked"):
+        splice("no markers\n", block)
