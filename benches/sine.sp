@@ -16,7 +16,9 @@ Vddd    vddd_source 0 dc {vddd} pwl(0 0 10u {vddd})
 Rddd    vddd_source vddd 1
 Xref    vmid vref 0 bench_references powerup=1
 Xclk    nclk 0 nulling_clock
-Xguard  0 step_guard
+
+* No step guard here: this deck finishes without it and gives the same
+* amplitude with 13 % less CPU (design notes 8.4).
 
 Vsine   vin 0 sin(0 100u 100 0)
 Xact    act_string 0 detector_string powerup=1
