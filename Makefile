@@ -19,11 +19,12 @@ CROSSING_TABLE   := doc/crossings.rst
 TRIM_PEDESTAL_MV := 5
 CROSSING_JOBS    ?= 3
 
-.PHONY: all layout picture gain_plot test signoff pending check typical logic flow crossings crossings-table hold_starts clean
+.PHONY: all layout picture gain_plot test signoff pending check typical logic flow crossings crossings-table hold_starts trim_offsets clean
 .DELETE_ON_ERROR:
 
 
-all: build/trim_sar.vvp cells/pedestal_dac.spice benches/nulling_clock.inc layout
+all: build/trim_sar.vvp cells/pedestal_dac.spice benches/nulling_clock.inc layout \
+     build/readout_offset.spice
 
 layout: build/layout/nulling_amp.gds
 
@@ -53,6 +54,10 @@ cells/pedestal_dac.spice: cells/make_pedestal_dac.py
 
 benches/nulling_clock.inc: benches/make_clock.py
 	$(PYTHON) benches/make_clock.py $@
+
+# bench copy of the top level for benches/trim_offset.sp
+build/readout_offset.spice: cells/readout.spice benches/make_offset_top.py
+	$(PYTHON) benches/make_offset_top.py cells/readout.spice $@
 
 build/trim_sar.vvp: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	mkdir -p build
@@ -144,6 +149,54 @@ build/hold_starts/%.log: | all
 	  --samples 0 -j 1 $(AT_$(call part,1)) $(START_$(call part,3)) \
 	  --out build/hold_starts/$* > build/hold_starts/$*.summary 2>&1
 	cat build/hold_starts/$*/spec/$(call part,1)/*/run.log > $@
+
+# ----------------------------------------------------------------------------
+#  Trim searches on a null with offset
+# ----------------------------------------------------------------------------
+# The CI's trim deck at typical and +5 mV in the ten fixed-seed mismatch
+# samples, and the trim deck with a main-amplifier offset inserted (+-15 mV
+# at every corner, +-2 mV at typical), all at +5 mV.  signoff runs the
+# samples in one call, so with -j2 they take SAMPLE_JOBS simulations and the
+# offset runs one more.
+OFFSET_CONFIG := signoff/offsets/readout.toml
+OFFSET_RUNS   := build/trim_offsets
+OFFSET_CASES  := typical_p15 typical_m15 slow_p15 slow_m15 fast_p15 fast_m15 \
+                 typical_p2 typical_m2
+OFFSET_LOGS   := $(OFFSET_CASES:%=$(OFFSET_RUNS)/offset_%.log)
+SAMPLES       := 10
+SAMPLE_JOBS   ?= 2
+OFFSET_PEDESTAL_MV := 5
+
+trim_offsets: doc/trim_offsets.rst
+
+doc/trim_offsets.rst: $(OFFSET_RUNS)/samples.done $(OFFSET_LOGS) model/trim_offset_table.py
+	$(PYTHON) -m model.trim_offset_table $(OFFSET_RUNS) $@ --samples $(SAMPLES) \
+	  --command "make -j2 trim_offsets"
+
+# A sample whose run left no log stops the table.
+$(OFFSET_RUNS)/samples.done: | all
+	rm -rf $(OFFSET_RUNS)/samples $(OFFSET_RUNS)/sample_*.log
+	mkdir -p $(OFFSET_RUNS)
+	git describe --always --dirty > $(OFFSET_RUNS)/samples.commit
+	-signoff sim $(OFFSET_CONFIG) trim_mismatch --corner typical --samples $(SAMPLES) \
+	  -j $(SAMPLE_JOBS) --at pedestal_mv=$(OFFSET_PEDESTAL_MV) \
+	  --out $(OFFSET_RUNS)/samples > $(OFFSET_RUNS)/samples.summary 2>&1
+	for sample in $$(seq $(SAMPLES)); do \
+	  log=$$(ls $(OFFSET_RUNS)/samples/spec/trim_mismatch/*_sample_$$sample/run.log 2>/dev/null); \
+	  [ -n "$$log" ] && cp $$log $(OFFSET_RUNS)/sample_$$sample.log; \
+	done; true
+	touch $@
+
+offset_mv = $(subst m,-,$(subst p,,$(call part,2)))
+
+$(OFFSET_RUNS)/offset_%.log: | all
+	rm -rf $(OFFSET_RUNS)/offset_$*
+	mkdir -p $(OFFSET_RUNS)
+	git describe --always --dirty > $(OFFSET_RUNS)/offset_$*.commit
+	-signoff sim $(OFFSET_CONFIG) trim_offset --corner $(call part,1) --samples 0 -j 1 \
+	  --at pedestal_mv=$(OFFSET_PEDESTAL_MV) --at vos_mv=$(offset_mv) \
+	  --out $(OFFSET_RUNS)/offset_$* > $(OFFSET_RUNS)/offset_$*.summary 2>&1
+	cat $(OFFSET_RUNS)/offset_$*/spec/trim_offset/*/run.log > $@
 
 clean:
 	rm -rf build
