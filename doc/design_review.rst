@@ -260,8 +260,9 @@ The findings are listed in the following table.
      - major
      - The benches start from a power-up with the holds reset to vaux.
      - the project's trim rows at +8 mV fast, +9.2 mV typical and
-       -14.3 mV slow (a sign change after a saturated trial); trim runs
-       with inserted main-amplifier offsets are pending
+       -14.3 mV slow (a sign change after a saturated trial); trim at
+       +5 mV with +-15 mV of main-amplifier offset inserted at every corner
+       and +-2 mV at typical (make -j2 trim_offsets, doc/trim_offsets.rst)
    * - N1
      - Clearing the holds at the start of a search throws away a settled
        null: the loops suppress offset about 15 times in steady state, so
@@ -293,7 +294,8 @@ The findings are listed in the following table.
        corrupted null.
      - major
      - As R28.
-     - pending
+     - trim at +5 mV in the ten fixed-seed mismatch samples at typical
+       (make -j2 trim_offsets, doc/trim_offsets.rst)
 
 
 

@@ -41,6 +41,15 @@ class LogError(Exception):
 
 def read_log(path, bench):
     """Figures of one run as {name: float}, with 'failure' for a stopped run."""
+    return read_figures(path, FIGURES[bench], REQUIRED[bench], FAILURES[bench])
+
+
+def read_figures(path, names, required, failures):
+    """Figures named in names, with 'failure' when a failure message is found.
+
+    A log that holds neither the required figure nor a failure message, or a
+    figure that is not a finite number, raises LogError.
+    """
     path = Path(path)
     if not path.is_file():
         raise LogError(f"{path}: no log")
@@ -49,7 +58,7 @@ def read_log(path, bench):
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line.strip())
-        if match and match.group(1) in FIGURES[bench]:
+        if match and match.group(1) in names:
             try:
                 value = float(match.group(2))
             except ValueError:
@@ -58,12 +67,12 @@ def read_log(path, bench):
                 raise LogError(f"{path}: {match.group(1)} is not finite")
             figures[match.group(1)] = value
 
-    messages = [message for message in FAILURES[bench] if message in text]
+    messages = [message for message in failures if message in text]
     messages += [line.strip() for line in text.splitlines() if "Timestep too small" in line][:1]
     if messages:
         figures["failure"] = "; ".join(messages)
-    if REQUIRED[bench] not in figures and not messages:
-        raise LogError(f"{path}: no {REQUIRED[bench]} and no failure message")
+    if required not in figures and not messages:
+        raise LogError(f"{path}: no {required} and no failure message")
     return figures
 
 
@@ -119,19 +128,27 @@ HEADINGS = ["Corner", "Start", "Offset (uV)", "Offset shift (uV)",
             "Residual shift (uV)", "Code"]
 
 
-def grid(table):
+def grid(table, headings=HEADINGS):
     """RST grid table."""
-    widths = [max(len(str(row[column])) for row in [HEADINGS] + table)
-              for column in range(len(HEADINGS))]
+    widths = [max(len(str(row[column])) for row in [headings] + table)
+              for column in range(len(headings))]
     rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
     double = rule.replace("-", "=")
 
     def line(row):
         return "|" + "|".join(f" {str(value):<{width}} " for value, width in zip(row, widths)) + "|"
 
-    lines = [rule, line(HEADINGS), double]
+    lines = [rule, line(headings), double]
     for row in table:
         lines += [line(row), rule]
+    return lines
+
+
+def listed(table, headings, notes, introduction):
+    """Grid table, then the notes as a list after their introduction."""
+    lines = grid(table, headings) + [""]
+    if notes:
+        lines += [introduction, ""] + [f"- {note}" for note in notes] + [""]
     return lines
 
 
@@ -160,12 +177,7 @@ def document(table, failures, command, commit):
         "Shifts are taken against the normal start at the same corner.",
         "",
     ]
-    lines += grid(table)
-    lines.append("")
-    if failures:
-        lines += ["The following runs gave no figure:", ""]
-        lines += [f"- {failure}" for failure in failures]
-        lines.append("")
+    lines += listed(table, HEADINGS, failures, "The following runs gave no figure:")
     return "\n".join(lines)
 
 

@@ -105,6 +105,15 @@ nulling loop with +-15 mV inserted, gave 55.1 dB of nulling-loop gain at
 +15 mV at ff with wcs passives, against the 60 dB of the project's row. Both
 are on the pending list.
 
+`make -j2 trim_offsets` ran the trim bench at +5 mV in the ten fixed-seed
+mismatch samples at typical, and with a main-amplifier offset inserted
+after the node that the nulling amplifier senses (+-15 mV at every corner,
++-2 mV at typical), from commit a0e0491 (doc/trim_offsets.rst). All 18 runs met
+the residual and gain limits. The samples gave -0.148 to +0.142 mV and
+65.85 to 66.08 dB. The smallest margin is the fast run with -15 mV, which
+ended at code 80 with +0.207 mV, more than the half step that the rounding
+search should leave (0.15 mV).
+
 The nulling amplifier is drawn (`layout/nulling_amp.tcl`, figure in
 `doc/nulling_amp_layout.png`) and every channel bench simulates its extracted
 netlist (capacitance only). The Python model is not built yet.
@@ -131,6 +140,7 @@ Longer runs outside CI, whose results are committed:
 |---|---|---|
 | `make crossings` | the shortest bench of each block at ten crossings of the supply, temperature, common-mode and passive corners, three at once | `doc/crossings.rst` |
 | `make -j2 hold_starts` | idle and trim (+18 mV) at typical and slow, from holds at 0 V, at VDD and split | `doc/hold_starts.rst` |
+| `make -j2 trim_offsets` | trim (+5 mV) in the ten fixed-seed mismatch samples at typical, and with +-15 mV of main-amplifier offset inserted at every corner and +-2 mV at typical, three simulations at once | `doc/trim_offsets.rst` |
 | `make picture` | the layout picture from the built GDS | `doc/nulling_amp_layout.png` |
 
 The trim logic can be run by hand, outside signoff: `make logic` runs the
@@ -184,11 +194,11 @@ fourteen minutes into the spec group, and its end sets the end of the CI run.
 |---|---|
 | cells/ | one SPICE subcircuit file for each block, `readout.spice` on top |
 | layout/ | Magic script of the drawn nulling amplifier, its picture script and the planted layout fault |
-| benches/ | ngspice decks, one for each locked row's bench, with the shared parts `fixture.inc`, `loop_fixture.inc`, `phi2_point.inc` and the generated `nulling_clock.inc` |
+| benches/ | ngspice decks, one for each locked row's bench, with the shared parts `fixture.inc`, `loop_fixture.inc`, `phi2_point.inc`, `trim_stimulus.inc`, `trim_measure.inc` and the generated `nulling_clock.inc`; `trim_offset.sp` and the generator of its bench copy of the top level (`make_offset_top.py`, written to `build/readout_offset.spice`) |
 | rtl/ | `trim_sar` and its d_cosim wrapper |
 | tb/ | Icarus bench and reset test of `trim_sar`, their run script and the planted logic fault |
 | flow/ | OpenROAD-flow-scripts settings, SDC, slack script and run script of `trim_sar` |
-| model/ | Python measurement code (sine fit, gain deviation, hold-start table, flow figures) |
+| model/ | Python measurement code (sine fit, gain deviation, hold-start and trim-offset tables, flow figures) |
 | tests/ | pytest tests, with generated waveform cases in `tests/cases` |
-| signoff/ | sign-off configurations (channel and drawn nulling amplifier), the copied locked limits, pending list; `signoff/crossings/` holds the crossing corners, which CI does not run |
-| doc/ | datasheet, design review, design notes, the generated crossing and hold-start tables and the crossing table's generator |
+| signoff/ | sign-off configurations (channel and drawn nulling amplifier), the copied locked limits, pending list; `signoff/crossings/` holds the crossing corners and `signoff/offsets/` the trim runs on offset nulls, which CI does not run |
+| doc/ | datasheet, design review, design notes, the generated crossing, hold-start and trim-offset tables and the crossing table's generator |
