@@ -184,12 +184,88 @@ def sweep_cases():
     table(CASES / "sweep_swapped.txt", names, [*inverted(record), level])
 
 
+# ----------------------------------------------------------------------------
+#  Model block tables
+# ----------------------------------------------------------------------------
+# The tables blocks_ac.sp writes, solved by hand for known parts: R1 500 k,
+# R2 50 M with 0.36 pF, R3 500 k, R4 10 M with 8 pF (both legs), a 3.2 k
+# string, a 20 k DAC tap, a main amplifier of 2e5 with poles at 6 Hz and 1.4 MHz, alpha 50,
+# a nulling amplifier of 1e5 with a pole at 10 Hz, and a second stage of
+# 4e4 with poles at 20 Hz and 2 MHz.
+MODEL = CASES / "model"
+MODEL_PARTS = {"r1": 500e3, "r2": 50e6, "c2": 0.36e-12, "r3": 500e3, "r4": 10e6, "c4": 8e-12,
+               "string": 3.2e3, "tap": 20e3, "alpha": 50.0}
+
+
+def response(frequency, dc_gain, poles):
+    gain = np.full(frequency.shape, dc_gain, dtype=complex)
+    for pole in poles:
+        gain = gain / (1 + 1j * frequency / pole)
+    return gain
+
+
+def phasor_table(path, frequency, columns):
+    names = ["frequency"] + [f"{name}_{part}" for name in columns for part in ("re", "im")]
+    values = [frequency]
+    for phasor in columns.values():
+        values += [phasor.real, phasor.imag]
+    table(path, names, values)
+
+
+def model_cases():
+    frequency = 10 ** np.arange(-1, 8.0001, 0.05)
+    omega = 2j * math.pi * frequency
+    parts = MODEL_PARTS
+    z1 = np.full(frequency.shape, parts["r1"], dtype=complex)
+    z2 = parts["r2"] / (1 + omega * parts["r2"] * parts["c2"])
+    z3 = np.full(frequency.shape, parts["r3"], dtype=complex)
+    z4 = parts["r4"] / (1 + omega * parts["r4"] * parts["c4"])
+    main = response(frequency, 2e5, (6.0, 1.4e6))
+    aux = main / parts["alpha"]
+    nulling = response(frequency, 1e5, (10.0,))
+    stage2 = response(frequency, 4e4, (20.0, 2e6))
+    one = np.ones(frequency.shape, dtype=complex)
+    zero = np.zeros(frequency.shape, dtype=complex)
+
+    # ACT = 1 with TAP still: (1 - fb)/Z1 = fb (1 + A)/Z2
+    fb = (1 / z1) / (1 / z1 + (1 + main) / z2)
+    phasor_table(MODEL / "first_stage.txt", frequency,
+                 {"in": one, "fb": fb, "out": -main * fb, "i": -(1 - fb) / z1})
+    # AUXP = 1: out1 = fb (1 + Z2/Z1) = A_x - A fb
+    fb = aux / (1 + z2 / z1 + main)
+    phasor_table(MODEL / "main_aux.txt", frequency,
+                 {"in": one, "fb": fb, "out": fb * (1 + z2 / z1)})
+    inn = (1 / z3) / (1 / z3 + (1 + stage2) / z4)
+    phasor_table(MODEL / "second_stage.txt", frequency,
+                 {"in": one, "inn": inn, "inp": zero, "out": -stage2 * inn, "i": -(1 - inn) / z3})
+    phasor_table(MODEL / "reference_divider.txt", frequency,
+                 {"in": one, "inp": z4 / (z3 + z4), "mid": zero, "i": -1 / (z3 + z4)})
+    phasor_table(MODEL / "nulling_amp.txt", frequency, {"in": one, "out": nulling})
+    phasor_table(MODEL / "nulling_aux.txt", frequency, {"in": one, "out": nulling / parts["alpha"]})
+    phasor_table(MODEL / "string.txt", frequency, {"z": parts["string"] * one})
+    phasor_table(MODEL / "tap.txt", frequency, {"z": parts["tap"] * one})
+
+    # garbled copies of the first stage
+    good = MODEL / "first_stage.txt"
+    edited(good, MODEL / "first_stage_garbled.txt", 40, "1.0e+01 1.0 0.0 garbage")
+    edited(good, MODEL / "first_stage_nan.txt", 40,
+           good.read_text().splitlines()[40].split()[0] + " nan" * 8)
+    lines = good.read_text().splitlines()
+    lines[40], lines[41] = lines[41], lines[40]
+    (MODEL / "first_stage_backwards.txt").write_text("\n".join(lines) + "\n")
+    (MODEL / "first_stage_empty.txt").write_text(HEADER + "\n")
+    phasor_table(MODEL / "first_stage_no_current.txt", frequency,
+                 {"in": one, "fb": fb, "out": -main * fb})
+
+
 if __name__ == "__main__":
     CASES.mkdir(exist_ok=True)
+    MODEL.mkdir(exist_ok=True)
 
     # stale cases
-    for stale in CASES.glob("*.txt"):
+    for stale in [*CASES.glob("*.txt"), *MODEL.glob("*.txt")]:
         stale.unlink()
 
     sine_cases()
     sweep_cases()
+    model_cases()
