@@ -4,7 +4,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac idle noise sweep sine trim loop_main loop_nulling loop_autozero \
-           loop_stage2 loop_dacref startup
+           loop_stage2 loop_dacref startup model
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 PDK_ROOT   ?= /opt/pdk
@@ -19,7 +19,7 @@ CROSSING_TABLE   := doc/crossings.rst
 TRIM_PEDESTAL_MV := 5
 CROSSING_JOBS    ?= 3
 
-.PHONY: all layout picture gain_plot test signoff pending check typical crossings crossings-table hold_starts clean
+.PHONY: all layout picture gain_plot test signoff pending check typical crossings crossings-table hold_starts linearity trim-sweep clean
 .DELETE_ON_ERROR:
 
 
@@ -136,6 +136,36 @@ build/hold_starts/%.log: | all
 	  --samples 0 -j 1 $(AT_$(call part,1)) $(START_$(call part,3)) \
 	  --out build/hold_starts/$* > build/hold_starts/$*.summary 2>&1
 	cat build/hold_starts/$*/spec/$(call part,1)/*/run.log > $@
+
+# ----------------------------------------------------------------------------
+#  Model records
+# ----------------------------------------------------------------------------
+# Each corner runs once, one at a time.  A corner that fails still leaves its
+# log, and the table says so.
+RECORDS       := signoff/records/readout.toml
+RECORD_RUNS   := build/records
+RECORD_COMMIT  = $(shell git describe --always --dirty)
+
+record_runs = mkdir -p $(RECORD_RUNS); \
+	for corner in typical slow fast; do \
+	  rm -rf $(RECORD_RUNS)/$(1)_$$corner; \
+	  echo "== $(1) at $$corner"; \
+	  signoff sim $(RECORDS) $(1) --corner $$corner -j 1 --out $(RECORD_RUNS)/$(1)_$$corner \
+	    > $(RECORD_RUNS)/$(1)_$$corner.out 2>&1 || true; \
+	done
+
+# model gain deviation over +-1 V at each corner, against the slow sweep run
+# of the last signoff run where there is one
+linearity: all
+	$(call record_runs,linearity)
+	$(PYTHON) -m model.records linearity-table $(RECORD_RUNS) $(SWEEP_RUN) doc/linearity.rst \
+	  "make linearity" "$(RECORD_COMMIT)"
+
+# model trim residual at every DAC code at each corner
+trim-sweep: all
+	$(call record_runs,codes)
+	$(PYTHON) -m model.records trim-table $(RECORD_RUNS) doc/trim_sweep.rst \
+	  "make trim-sweep" "$(RECORD_COMMIT)"
 
 clean:
 	rm -rf build

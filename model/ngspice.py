@@ -111,19 +111,19 @@ def check_log(output, name, done):
 #  Tables
 # ----------------------------------------------------------------------------
 
-def read_columns(path, columns):
-    """Frequency and named columns of a wrdata table written with wr_vecnames and
+def read_columns(path, columns, scale="frequency"):
+    """Scale and named columns of a wrdata table written with wr_vecnames and
     wr_singlescale."""
     try:
-        table = read_table(path, ["frequency", *columns])
+        table = read_table(path, [scale, *columns])
     except WaveformError as error:
         raise SimulationError(str(error)) from None
-    if len(table["frequency"]) < 2:
+    if len(table[scale]) < 2:
         raise SimulationError(f"{path}: empty table")
     if not all(np.all(np.isfinite(values)) for values in table.values()):
         raise SimulationError(f"{path}: NaN or infinite value")
-    if np.any(np.diff(table["frequency"]) <= 0):
-        raise SimulationError(f"{path}: frequency does not rise")
+    if np.any(np.diff(table[scale]) <= 0):
+        raise SimulationError(f"{path}: {scale} does not rise")
     return table
 
 
