@@ -89,29 +89,47 @@ def linearity_bench():
 #  DAC codes and trim residual
 # ----------------------------------------------------------------------------
 
-def dac_outputs(log):
-    """TAP - BLIND (V) at every code, search low and high, from the deck's lines."""
-    values = {}
-    for line in log.splitlines():
-        if not line.startswith("dac_code "):
+PIVOTS = ("0.1", "0.01", "0.001")
+
+
+def code_deck(template, code, search_high, pivot):
+    """The DAC deck with its code, SEARCH level and pivot threshold set."""
+    lines = []
+    found = set()
+    for line in template.splitlines():
+        if line.startswith(".param code ="):
+            line = f".param code = {code}"
+        elif line.startswith(".param search_high ="):
+            line = f".param search_high = {search_high}"
+        elif line.startswith(".option pivrel ="):
+            line = f".option pivrel = {pivot}"
+        else:
+            lines.append(line)
             continue
-        fields = line.split()
-        if len(fields) != 10 or any(bit not in "01" for bit in fields[1:9]):
-            raise SimulationError(f"unparsed line '{line}'")
-        code = int("".join(fields[2:9]), 2)
-        try:
-            values[(int(fields[1]), code)] = float(fields[9])
-        except ValueError:
-            raise SimulationError(f"unparsed line '{line}'") from None
-    missing = [(state, code) for state in (0, 1) for code in range(CODES)
-               if (state, code) not in values]
-    if missing:
-        raise SimulationError(f"{len(missing)} codes missing, the first {missing[0]}")
-    settled = np.array([values[(0, code)] for code in range(CODES)])
-    search = np.array([values[(1, code)] for code in range(CODES)])
-    if not (np.all(np.isfinite(settled)) and np.all(np.isfinite(search))):
-        raise SimulationError("NaN in the DAC outputs")
-    return settled, search
+        found.add(line.split("=")[0])
+        lines.append(line)
+    if len(found) != 3:
+        raise SimulationError("the DAC deck lacks its code, search or pivot line")
+    return "\n".join(lines) + "\n"
+
+
+def dac_output(folder, template, code, search_high):
+    """TAP - BLIND (V) at one code, from the first pivot threshold whose point
+    is a true operating point.
+
+    A point from ngspice's transient fallback is not settled (0.43 mV off at
+    code 4, typical), so such a try is discarded.
+    """
+    for pivot in PIVOTS:
+        name = f"code_{search_high}_{code:03d}"
+        figures = run(code_deck(template, code, search_high, pivot), folder, name, "code_done")
+        if "transient op started" not in (Path(folder) / f"{name}.log").read_text().lower():
+            value = figures.get("tap_blind_v", math.nan)
+            if not math.isfinite(value):
+                raise SimulationError(f"{name}: no tap_blind_v")
+            return value
+    raise SimulationError(f"code {code}, search {search_high}: no operating point without the "
+                          "transient fallback")
 
 
 def code_residuals(settled, search):
@@ -139,9 +157,9 @@ def code_residuals(settled, search):
 
 def codes_bench():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    run(assemble(CODES_DECK, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]),
-        folder, "dac_codes", "codes_done")
-    settled, search = dac_outputs((folder / "dac_codes.log").read_text())
+    template = assemble(CODES_DECK, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    settled = np.array([dac_output(folder, template, code, 0) for code in range(CODES)])
+    search = np.array([dac_output(folder, template, code, 1) for code in range(CODES)])
     residual = code_residuals(settled, search)
     worst = int(np.argmax(residual))
     steps = np.diff(settled)

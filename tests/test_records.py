@@ -1,11 +1,14 @@
 # ============================================================================
 #  test_records.py         linearity and trim records
 # ============================================================================
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from model import records
 from model.ngspice import SimulationError
-from model.records import channel_outputs, code_residuals, dac_outputs
+from model.records import channel_outputs, code_residuals
 
 STEP = 0.3e-3
 
@@ -14,15 +17,6 @@ def ideal_codes():
     codes = np.arange(128)
     settled = (codes - 64) * STEP
     return settled, settled - STEP / 2
-
-
-def dac_log(settled, search, drop=None):
-    lines = ["code point with pivrel 0.1: error 0"]
-    for state, values in ((0, settled), (1, search)):
-        for code, value in enumerate(values):
-            if (state, code) != drop:
-                lines.append(f"dac_code {state} {' '.join(format(code, '07b'))} {value:.9g}")
-    return "\n".join(lines) + "\ncodes_done = 1\n"
 
 
 # ----------------------------------------------------------------------------
@@ -56,24 +50,57 @@ def test_non_monotonic_trial_levels_fail():
         code_residuals(settled, search)
 
 
-def test_dac_lines_are_read_by_code():
-    settled, search = ideal_codes()
-    read_settled, read_search = dac_outputs(dac_log(settled, search))
-    assert np.allclose(read_settled, settled, atol=1e-12)
-    assert np.allclose(read_search, search, atol=1e-12)
-    assert read_settled[64] == pytest.approx(0.0, abs=1e-15)
-    assert read_settled[65] == pytest.approx(STEP, rel=1e-9)
+TEMPLATE = """model DAC code
+.param code = 64
+.param search_high = 0
+.option pivrel = 0.1
+.end
+"""
 
 
-def test_missing_code_fails():
+def test_code_deck_sets_code_search_and_pivot():
+    deck = records.code_deck(TEMPLATE, 5, 1, "0.01")
+    assert ".param code = 5\n" in deck
+    assert ".param search_high = 1\n" in deck
+    assert ".option pivrel = 0.01\n" in deck
+    assert "code = 64" not in deck
+
+
+def test_code_deck_without_its_code_line_fails():
     with pytest.raises(SimulationError):
-        dac_outputs(dac_log(*ideal_codes(), drop=(1, 17)))
+        records.code_deck(TEMPLATE.replace(".param code = 64\n", ""), 5, 0, "0.1")
 
 
-def test_garbled_code_line_fails():
-    log = dac_log(*ideal_codes()).replace("dac_code 0 0 0 0 0 0 0 1", "dac_code 0 0 0 0 0 0 0 x", 1)
+def fake_runs(monkeypatch, fallbacks):
+    """Runs whose log shows the transient fallback for the first `fallbacks` pivots."""
+    tries = []
+
+    def fake_run(text, folder, name, done):
+        value = 1e-3 * (len(tries) + 1)
+        note = "Note: Transient op started\n" if len(tries) < fallbacks else ""
+        tries.append(text)
+        (Path(folder) / f"{name}.log").write_text(note + f"tap_blind_v = {value}\ncode_done = 1\n")
+        return {"tap_blind_v": value, "code_done": 1.0}
+
+    monkeypatch.setattr(records, "run", fake_run)
+    return tries
+
+
+def test_transient_fallback_point_is_discarded(tmp_path, monkeypatch):
+    tries = fake_runs(monkeypatch, fallbacks=1)
+    assert records.dac_output(tmp_path, TEMPLATE, 4, 0) == pytest.approx(2e-3)
+    assert ".option pivrel = 0.01" in tries[1]
+
+
+def test_first_clean_point_is_kept(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, fallbacks=0)
+    assert records.dac_output(tmp_path, TEMPLATE, 4, 0) == pytest.approx(1e-3)
+
+
+def test_code_with_no_clean_point_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, fallbacks=3)
     with pytest.raises(SimulationError):
-        dac_outputs(log)
+        records.dac_output(tmp_path, TEMPLATE, 4, 0)
 
 
 # ----------------------------------------------------------------------------

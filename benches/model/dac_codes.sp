@@ -1,11 +1,23 @@
-model DAC codes: TAP against BLIND at every code, search low and high
+model DAC code: TAP against BLIND at one code and SEARCH level
 * ============================================================================
-*  dac_codes.sp            DAC output at every code
+*  dac_codes.sp            DAC output at one code
 * ============================================================================
+* model/records.py runs this deck once for each code and SEARCH level, with
+* its own code, search and pivot lines in place of the three below.
+.param code = 64
+.param search_high = 0
+.option pivrel = 0.1
 
 * ----------------------------------------------------------------------------
-*  Supplies, bias and codes
+*  Supplies, bias and code
 * ----------------------------------------------------------------------------
+.param bit6 = {floor(code/64)}
+.param bit5 = {floor(code/32) - 2*floor(code/64)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit0 = {code - 2*floor(code/2)}
 Vdd     vdd  0 {vdd}
 Vddd    vddd 0 {vddd}
 Vcm     cm   0 {vcm}
@@ -15,14 +27,14 @@ XMmain  ib_main ib_main 0 0 sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u
 XMnull  ib_null ib_null 0 0 sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u
 XMs2    ib_stage2 ib_stage2 0 0 sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u
 XMcmp   ib_cmp ib_cmp 0 0 sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u
-Vc0     code0  0 0
-Vc1     code1  0 0
-Vc2     code2  0 0
-Vc3     code3  0 0
-Vc4     code4  0 0
-Vc5     code5  0 0
-Vc6     code6  0 {vddd}
-Vsearch search 0 0
+Vc0     code0  0 {bit0*vddd}
+Vc1     code1  0 {bit1*vddd}
+Vc2     code2  0 {bit2*vddd}
+Vc3     code3  0 {bit3*vddd}
+Vc4     code4  0 {bit4*vddd}
+Vc5     code5  0 {bit5*vddd}
+Vc6     code6  0 {bit6*vddd}
+Vsearch search 0 {search_high*vddd}
 
 * ----------------------------------------------------------------------------
 *  DAC with BLIND on the common mode
@@ -33,70 +45,9 @@ Xdac    vdd vddd 0 cm tap vref code0 code1 code2 code3 code4 code5 code6 search
 .option klu
 
 .control
-* ----------------------------------------------------------------------------
-*  Operating point at code 64
-* ----------------------------------------------------------------------------
-set point_error = 1
-foreach pivot 0.1 0.01 0.001
-  if $point_error > 0
-    option pivrel=$pivot
-    op
-    let tap_error = abs(v(tap) - v(cm))
-    set point_error = 0
-    if tap_error > 1e-4
-      set point_error = 1
-    end
-    echo "code point with pivrel $pivot: error $point_error"
-  end
-end
-if $point_error > 0
-  echo "no codes: no operating point passed its checks"
-  quit 1
-end
-
-* ----------------------------------------------------------------------------
-*  Every code, search low then high
-* ----------------------------------------------------------------------------
-* Every op starts a plot of its own, so the loops count in shell variables.
-* Each line reads "dac_code SEARCH CODE6 ... CODE0 TAP-BLIND".
-let logic = v(vddd)
-set logic = "$&logic"
-foreach state 0 1
-  let level = $state*$logic
-  alter vsearch dc = $&level
-  foreach bit6 0 1
-    let level = $bit6*$logic
-    alter vc6 dc = $&level
-    foreach bit5 0 1
-      let level = $bit5*$logic
-      alter vc5 dc = $&level
-      foreach bit4 0 1
-        let level = $bit4*$logic
-        alter vc4 dc = $&level
-        foreach bit3 0 1
-          let level = $bit3*$logic
-          alter vc3 dc = $&level
-          foreach bit2 0 1
-            let level = $bit2*$logic
-            alter vc2 dc = $&level
-            foreach bit1 0 1
-              let level = $bit1*$logic
-              alter vc1 dc = $&level
-              foreach bit0 0 1
-                let level = $bit0*$logic
-                alter vc0 dc = $&level
-                op
-                let difference = v(tap) - v(cm)
-                echo "dac_code $state $bit6 $bit5 $bit4 $bit3 $bit2 $bit1 $bit0 $&difference"
-                destroy $curplot
-              end
-            end
-          end
-        end
-      end
-    end
-  end
-end
-echo "codes_done = 1"
+op
+let difference = v(tap) - v(cm)
+echo "tap_blind_v = $&difference"
+echo "code_done = 1"
 .endc
 .end
