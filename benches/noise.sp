@@ -3,13 +3,14 @@ noise: average input noise 1 Hz to 1 kHz, frozen phi2, with folding factor
 *  noise.sp                input noise estimate, frozen phi2
 * ============================================================================
 * ngspice has no periodic noise analysis, so this is a .noise estimate in the
-* frozen amplify phase.  The nulling amplifier's own noise is also sampled
-* onto AZN in every phi1 and held through phi2.  Its phi1 loop has a noise
-* bandwidth below half the clock frequency, so the held sample adds at most
-* its continuous density once more (2 * B_n / f_clk <= 1).  The estimate
-* applies that bound to the whole spectrum: folding factor sqrt(2), in power
-* a factor 2.  The result is conservative because R1 and the main amplifier,
-* which are not sampled, are scaled too.
+* frozen amplify phase, with a folding factor of sqrt(2) (2 in power) on the
+* whole spectrum.  The nulling amplifier's own noise is also sampled onto AZN
+* in every phi1 and held through phi2.  The channel model (model/channel.py)
+* puts the phi1 loop's noise bandwidth at 23 to 31 kHz, above half the clock
+* frequency, and folds the nulling amplifier's white noise by 2.2 to 2.5.
+* Its total stays below this estimate, because the frozen analysis keeps the
+* nulling amplifier's flicker noise, which the autozero removes, and scales
+* R1 and the main amplifier too.
 .include cells/readout.spice
 .include benches/fixture.inc
 .include benches/loop_fixture.inc

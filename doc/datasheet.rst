@@ -228,16 +228,17 @@ has not been analysed.
 
 ngspice has no periodic noise analysis, so the noise figure is a .noise
 estimate in the frozen amplify phase (phi2), with AZP and AZN held at their
-phi1 values through noiseless resistors. The nulling amplifier's own noise is
-also sampled onto AZN in each phi1 and held through phi2. Its phi1 loop has a
-noise bandwidth below half the clock frequency, so the held sample adds at
-most its own continuous density once more. The estimate applies that bound,
-a folding factor of sqrt(2), to the whole spectrum, which overstates the
-contribution of R1 and of the main amplifier. The frozen analysis also keeps
-the nulling amplifier's flicker noise, which the phi1 auto-zero removes in
-operation, so the estimate is conservative twice over. The average is the
-integrated input noise from 1 Hz to 1 kHz divided by the square root of the
-bandwidth.
+phi1 values through noiseless resistors. The estimate applies a folding
+factor of sqrt(2) to the whole spectrum. The average is the integrated input
+noise from 1 Hz to 1 kHz divided by the square root of the bandwidth.
+
+The channel model of section 7 folds the sampled noise from the simulated
+loop bandwidths instead. The phi1 loop's noise bandwidth is 23 to 31 kHz,
+above half the clock frequency, so the nulling amplifier's white noise is
+folded by 2.18 to 2.52 and not by sqrt(2). The model's total is nonetheless
+below the frozen estimate, because the frozen analysis keeps the nulling
+amplifier's flicker noise in full, which the autozero removes, and scales R1
+and the main amplifier too.
 
 6. Trim search
 ==============
@@ -277,7 +278,106 @@ The correction reaches at least +-15 mV of main-amplifier offset of either
 sign at every corner, with the nulling loop's DC gain above 60 dB at both
 ends, as the correction_range and nulling_gain_range rows show.
 
-7. Verification status
+7. Channel model
+================
+
+The Python model (model/channel.py) gives the channel's gain, residual
+offset and input noise from block simulations at the corner, and the model
+bench (model/model_bench.py) compares its gain at 100 Hz with the channel on
+transistors, simulated in the same run by the gain row's own deck. Each block
+is simulated on its own with the bias block and its load in the channel
+(benches/model/blocks_ac.sp and blocks_noise.sp): the first stage without the
+nulling amplifier, the second stage, the nulling amplifier in phi2 with its
+phi1 loop closed at DC only, the DAC tap with the input selection, and a
+detector string. R1 to R4, the effective C2 and C4, the open-loop gains and
+poles, alpha and the noise densities are taken from those runs. No figure of
+the model is typed to match the transistors.
+
+The gain follows the signal path. ACT is the source divided by the string
+resistance against R1 and the reference leg. The first stage gives
+-(Z2/R1)/(1 + (1 + Z2/R1)/A1), where A1 = A_m(1 + A_n/alpha) includes the
+nulling path, and the second stage A2/(1 + A2 b)(k ACT - (1 - b) OUT1), with
+b = R3/(R3 + Z4) and k the reference leg's division. The input noise sums R1
+and R2, the main and nulling amplifiers with their sampled and held parts,
+the second stage over the first stage's gain, the DAC tap's resistance and
+both strings. The derivation and its assumptions are given in the model's
+source. The residual offset is the budget of the architecture with the
+model's CTAZ term for 15 mV of main-amplifier offset, three sigma.
+
+The model's figures are listed in the following table (signoff sim
+signoff/readout.toml model at commit cd058af, each corner, schematic blocks
+with the nulling amplifier extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Gain at 100 Hz, model (dB)
+     - 66.027
+     - 66.029
+     - 66.001
+   * - Gain at 100 Hz, transistors (dB)
+     - 66.027
+     - 66.030
+     - 66.001
+   * - Model less transistors (dB, limit +-0.3)
+     - -0.0003
+     - -0.0007
+     - 0.0000
+   * - Model less the ideal 2020 (dB)
+     - -0.080
+     - -0.078
+     - -0.106
+   * - R1, R2 (k, M)
+     - 500.6, 50.06
+     - 696.2, 69.62
+     - 328.1, 32.81
+   * - Main amplifier DC gain (dB), pole (Hz)
+     - 106.8, 5.8
+     - 110.1, 3.4
+     - 97.3, 20.4
+   * - alpha
+     - 50.7
+     - 50.8
+     - 50.0
+   * - Nulling amplifier DC gain (dB), pole (Hz)
+     - 98.7, 13.2
+     - 98.9, 10.8
+     - 98.4, 16.2
+   * - Nulling loop DC gain (dB)
+     - 64.6
+     - 64.8
+     - 64.4
+   * - Noise bandwidth of the phi1 and phi2 loops (kHz)
+     - 26.6, 35.5
+     - 23.0, 29.7
+     - 30.8, 43.2
+   * - Folding factor on the nulling amplifier's white noise
+     - 2.34
+     - 2.18
+     - 2.52
+   * - Average input noise, 1 Hz to 1 kHz (nV/rtHz)
+     - 179.7
+     - 170.8
+     - 193.3
+   * - Temperature resolution in 1 kHz (mK rms, stretch limit 1.5)
+     - 0.72
+     - 0.68
+     - 0.77
+   * - Residual offset, three sigma (uV)
+     - 117.9
+     - 117.7
+     - 118.0
+
+The resolution is the rms input noise from 1 Hz to 1 kHz over 7.92 mV/K.
+Two longer records use the model outside CI: ``make linearity`` writes the
+gain deviation over the output range (doc/linearity.rst) and ``make
+trim-sweep`` the trim residual at every DAC code (doc/trim_sweep.rst).
+
+8. Verification status
 ======================
 
 Every transient bench finishes at every corner that its row names and in all
@@ -290,9 +390,14 @@ configuration signs off.
 The benches, their analyses and the figures that they print are listed in
 the architecture of the channel and in signoff/readout.toml. Every row that is
 not met yet, and every part of the specification not built yet, is listed in
-signoff/pending with its reason. Not built yet are the Python model, the
-self-checking logic bench and reset test, the OpenROAD flow of trim_sar, the
-three planted faults other than the layout fault, the production trim
-procedure and the trim runs with inserted main-amplifier offsets. The CPU
+signoff/pending with its reason. Not built yet are the self-checking logic
+bench and reset test, the OpenROAD flow of trim_sar, the second planted
+circuit fault and the logic fault, the production trim procedure and the
+trim runs with inserted main-amplifier offsets. The model's rows were met at
+every corner by signoff sim at commit cd058af, outside a CI run. The
+planted circuit fault of the model (cells/faults/r2_half_open.patch) leaves
+half of R2 open. On a patched copy the gain fell to 60.09 dB at typical in
+the model and on transistors alike, and the gain row failed (signoff sim of
+the ac and model benches at typical). The CPU
 budgets of the sine and idle runs and of the whole CI run are missed, and two
 crossing runs of the nulling loop are open (doc/crossings.rst).

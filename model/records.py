@@ -241,6 +241,8 @@ def linearity_table(runs, sweep_run, output, command, commit):
     try:
         levels, deviations = sweep_deviations(sweep_run)
         columns["transistors"] = {round(level * 1e9): value for level, value in zip(levels, deviations)}
+        notes.append(f"The transistor column is read from the sweep run in {sweep_run}, whose "
+                     "commit this table does not record.")
     except WaveformError as error:
         notes.append(f"No transistor staircase was compared: {error}.")
 

@@ -29,15 +29,17 @@ OUT = VMID + (R4/R3)(1 + R2/R1)(ACT - TAP).
 The table gives the figures of this revision. Each names the run that made
 it. The nulling amplifier is simulated from its extracted layout
 (capacitance only) and the other blocks from their schematics with estimated
-wire loads. No figure comes from the model yet, and the noise figure is a
-.noise estimate. Rows not yet met, and parts not yet built, are listed in
+wire loads. The model's figures are marked as such, and the noise figure is
+a .noise estimate. Rows not yet met, and parts not yet built, are listed in
 `signoff/pending`, which CI prints.
 
 "CI d0754f8" names the CI run of commit d0754f8 (`signoff run` from `.ci/run`
 on a fresh clone, 2026-12-22). Corners are typical (tt, 3.3 V, 27 C, common
 mode 1.2 V), slow (ss, 3.0 V, -20 C, 1.6 V) and fast (ff, 3.6 V, 85 C,
 0.8 V). The margin is the distance from the nearest limit at the worst
-corner, as a share of that limit where the limit is a maximum.
+corner, as a share of that limit where the limit is a maximum. "sim
+cd058af" names `signoff sim signoff/readout.toml model --corner CORNER` at
+commit cd058af, one corner at a time, outside a CI run.
 
 | Row | Limit | Figure (typical, slow, fast) | Margin at the worst corner | Run |
 |---|---|---|---|---|
@@ -56,6 +58,8 @@ corner, as a share of that limit where the limit is a maximum.
 | Phase margin, second stage | 45 deg | 76.8, 79.6, 76.0 deg | 31.0 deg (fast) | CI d0754f8 |
 | Phase margin, DAC reference | 45 deg | 80.2, 77.9, 82.3 deg | 32.9 deg (slow) | CI d0754f8 |
 | Bias start-up | 100 us | 2.1, 2.6, 1.7 us | 97 % | CI d0754f8 |
+| Model against transistors, gain at 100 Hz | -0.3 to +0.3 dB | -0.0003, -0.0007, 0.0000 dB | 0.2993 dB (slow) | sim cd058af |
+| Temperature resolution in 1 kHz (stretch, model) | 1.5 mK | 0.72, 0.68, 0.77 mK | 49 % (fast) | sim cd058af |
 | Drawn nulling amplifier | 0 DRC errors, LVS match, pm_nulling 45 deg | clean, match, 78.5, 81.9, 68.9 deg | 23.9 deg (fast) | CI d0754f8, signoff/nulling_amp.toml |
 
 The project's own rows are listed below, with the same runs.
@@ -88,8 +92,20 @@ are on the pending list.
 
 The nulling amplifier is drawn (`layout/nulling_amp.tcl`, figure in
 `doc/nulling_amp_layout.png`) and every channel bench simulates its extracted
-netlist (capacitance only). The Python model, the logic bench and the flow
-are not built yet.
+netlist (capacitance only). The logic bench and the flow are not built yet.
+
+The channel model (`model/channel.py`) takes R1 to R4, the amplifiers'
+open-loop gains and poles, alpha and the noise densities from block
+simulations at each corner (`benches/model/`), and its bench runs the gain
+row's own deck beside it. Its input noise is 180, 171 and 193 nV/rtHz
+averaged over 1 Hz to 1 kHz (model, sim cd058af), below the frozen .noise
+estimate, although it folds the nulling amplifier's white noise by 2.2 to
+2.5 and not by sqrt(2) (design notes 8.3). The model bench takes 30 to 50 s
+of CPU at each corner. The planted fault `cells/faults/r2_half_open.patch`
+leaves half of R2 open; on a patched copy the gain fell to 60.09 dB at
+typical, in the model and on transistors, and the gain row failed there
+(`signoff sim` of the ac and model benches at typical). `signoff run --only
+faults` was not run, because it runs the whole clean sign-off first.
 
 ## Commands
 
@@ -113,6 +129,8 @@ Longer runs outside CI, whose results are committed:
 |---|---|---|
 | `make crossings` | the shortest bench of each block at ten crossings of the supply, temperature, common-mode and passive corners, three at once | `doc/crossings.rst` |
 | `make -j2 hold_starts` | idle and trim (+18 mV) at typical and slow, from holds at 0 V, at VDD and split | `doc/hold_starts.rst` |
+| `make linearity` | the model's gain deviation over +-1 V of output at each corner, beside the slow sweep run of the last sign-off where there is one | `doc/linearity.rst` |
+| `make trim-sweep` | the DAC at every code with SEARCH low and high at each corner, and the model's trim residual | `doc/trim_sweep.rst` |
 | `make picture` | the layout picture from the built GDS | `doc/nulling_amp_layout.png` |
 
 ## Tools
@@ -159,11 +177,11 @@ fourteen minutes into the spec group, and its end sets the end of the CI run.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit file for each block, `readout.spice` on top |
+| cells/ | one SPICE subcircuit file for each block, `readout.spice` on top, and the planted circuit fault in `cells/faults/` |
 | layout/ | Magic script of the drawn nulling amplifier, its picture script and the planted layout fault |
-| benches/ | ngspice decks, one for each locked row's bench, with the shared parts `fixture.inc`, `loop_fixture.inc`, `phi2_point.inc` and the generated `nulling_clock.inc` |
+| benches/ | ngspice decks, one for each locked row's bench, with the shared parts `fixture.inc`, `loop_fixture.inc`, `phi2_point.inc` and the generated `nulling_clock.inc`; `benches/model/` holds the model's block decks |
 | rtl/ | `trim_sar` and its d_cosim wrapper |
-| model/ | Python measurement code (sine fit, gain deviation, hold-start table) |
+| model/ | Python measurement code (sine fit, gain deviation, hold-start table), the channel model, its bench and its records |
 | tests/ | pytest tests, with generated waveform cases in `tests/cases` |
-| signoff/ | sign-off configurations (channel and drawn nulling amplifier), the copied locked limits, pending list; `signoff/crossings/` holds the crossing corners, which CI does not run |
-| doc/ | datasheet, design review, design notes, the generated crossing and hold-start tables and the crossing table's generator |
+| signoff/ | sign-off configurations (channel and drawn nulling amplifier), the copied locked limits, pending list; `signoff/crossings/` holds the crossing corners and `signoff/records/` the model's records, which CI does not run |
+| doc/ | datasheet, design review, design notes, the generated crossing, hold-start, linearity and trim tables and the crossing table's generator |
