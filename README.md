@@ -88,6 +88,7 @@ a copy of the project, and each must make its check fail.
 | `layout/faults/pair_drain_swap.patch` | two fingers of the nulling amplifier's input pair drain into the other fold node | LVS of `signoff/nulling_amp.toml` |
 | `cells/faults/aux_pair_swap.patch` | the main amplifier's aux pair takes its gates swapped, so the nulling loop is positive | pm_nulling (loop_nulling) |
 | `tb/faults/strobe_early.patch` | each trial's settle count ends one period early | logic_bench |
+| `cells/faults/r2_half_open.patch` | unit 50 of R2 ends on OUT1 instead of the next unit, so half of R2 is left open | gain (ac), which the model's gain follows |
 
 The flow's LVS target is not run, because on this platform it compares
 nothing (it writes "LVS not supported on this platform" and exits 0), and
@@ -122,7 +123,19 @@ search should leave (0.15 mV).
 
 The nulling amplifier is drawn (`layout/nulling_amp.tcl`, figure in
 `doc/nulling_amp_layout.png`) and every channel bench simulates its extracted
-netlist (capacitance only). The Python model is not built yet.
+netlist (capacitance only).
+
+The channel model (`model/channel.py`) takes R1 to R4, the amplifiers'
+open-loop gains and poles, alpha and the noise densities from block
+simulations at each corner (`benches/model/`), and its bench runs the gain
+row's own deck beside it. Its input noise is 180, 171 and 193 nV/rtHz
+averaged over 1 Hz to 1 kHz (model, sim cd058af), below the frozen .noise
+estimate, although it folds the nulling amplifier's white noise by 2.2 to
+2.5 and not by sqrt(2) (design notes 9.3). The model bench takes 30 to 50 s
+of CPU at each corner. The planted fault `cells/faults/r2_half_open.patch`
+leaves half of R2 open; on a patched copy the gain fell to 60.09 dB at
+typical, in the model and on transistors, and the gain row failed there
+(`signoff sim` of the ac and model benches at typical).
 
 ## Commands
 
@@ -147,6 +160,8 @@ Longer runs outside CI, whose results are committed:
 | `make crossings` | the shortest bench of each block at ten crossings of the supply, temperature, common-mode and passive corners, three at once | `doc/crossings.rst` |
 | `make -j2 hold_starts` | idle and trim (+18 mV) at typical and slow, from holds at 0 V, at VDD and split | `doc/hold_starts.rst` |
 | `make -j2 trim_offsets` | trim (+5 mV) in the ten fixed-seed mismatch samples at typical, and with +-15 mV of main-amplifier offset inserted at every corner and +-2 mV at typical, three simulations at once | `doc/trim_offsets.rst` |
+| `make linearity` | the model's gain deviation over +-1 V of output at each corner, beside the slow sweep run of the last sign-off where there is one | `doc/linearity.rst` |
+| `make trim-sweep` | the DAC at every code with SEARCH low and high at each corner, and the model's trim residual | `doc/trim_sweep.rst` |
 | `make picture` | the layout picture from the built GDS | `doc/nulling_amp_layout.png` |
 
 The trim logic can be run by hand, outside signoff: `make logic` runs the
@@ -198,13 +213,13 @@ fourteen minutes into the spec group, and its end sets the end of the CI run.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit file for each block, `readout.spice` on top |
+| cells/ | one SPICE subcircuit file for each block, `readout.spice` on top, and the planted circuit fault in `cells/faults/` |
 | layout/ | Magic script of the drawn nulling amplifier, its picture script and the planted layout fault |
-| benches/ | ngspice decks, one for each locked row's bench, with the shared parts `fixture.inc`, `loop_fixture.inc`, `phi2_point.inc`, `trim_stimulus.inc`, `trim_measure.inc` and the generated `nulling_clock.inc`; `trim_offset.sp` and the generator of its bench copy of the top level (`make_offset_top.py`, written to `build/readout_offset.spice`) |
+| benches/ | ngspice decks, one for each locked row's bench, with the shared parts `fixture.inc`, `loop_fixture.inc`, `phi2_point.inc`, `trim_stimulus.inc`, `trim_measure.inc` and the generated `nulling_clock.inc`; `benches/model/` holds the model's block decks; `trim_offset.sp` and the generator of its bench copy of the top level (`make_offset_top.py`, written to `build/readout_offset.spice`) |
 | rtl/ | `trim_sar` and its d_cosim wrapper |
 | tb/ | Icarus bench and reset test of `trim_sar`, their run script and the planted logic fault |
 | flow/ | OpenROAD-flow-scripts settings, SDC, slack script and run script of `trim_sar` |
-| model/ | Python measurement code (sine fit, gain deviation, hold-start and trim-offset tables, flow figures) |
+| model/ | Python measurement code (sine fit, gain deviation, hold-start and trim-offset tables, flow figures, run cost, datasheet tables), the channel model, its bench and its records |
 | tests/ | pytest tests, with generated waveform cases in `tests/cases` |
-| signoff/ | sign-off configurations (channel and drawn nulling amplifier), the copied locked limits, pending list; `signoff/crossings/` holds the crossing corners and `signoff/offsets/` the trim runs on offset nulls, which CI does not run |
-| doc/ | datasheet, design review, design notes, the generated crossing, hold-start and trim-offset tables and the crossing table's generator |
+| signoff/ | sign-off configurations (channel and drawn nulling amplifier), the copied locked limits, pending list; `signoff/crossings/` holds the crossing corners and `signoff/offsets/` the trim runs on offset nulls and `signoff/records/` the model's records, which CI does not run |
+| doc/ | datasheet, design review, design notes, the generated crossing, hold-start, trim-offset, linearity, trim-sweep and characteristics tables, the plot scripts and the crossing table's generator |
