@@ -37,8 +37,8 @@ The findings are listed in the following table.
      - blocking
      - BLIND attaches half a unit above the code-64 tap while the search
        runs, so every trial sits half a step low and the search rounds.
-     - trim at -18, +5 and +18 mV (residual rows); on-code cases in the logic
-       bench (pending)
+     - trim at -18, +5 and +18 mV (residual rows); on-code cases and
+       5 uV either side in the logic bench (logic_bench)
    * - R2
      - Driving the like-named aux input in both phases makes one nulling loop
        positive. A frozen operating point still converges on the unstable
@@ -118,8 +118,8 @@ The findings are listed in the following table.
      - major
      - trim_sar has code_in[6:0] and load. A synchronised rising edge of
        load, while no search runs, copies code_in to code. Reset gives 64.
-     - logic bench and trim procedure (pending): search, read, reset,
-       reload, same residual
+     - logic bench (search, read, reset, reload of the code) and the
+       production trim procedure
    * - D2
      - The drawn nulling amplifier's phase wiring can couple 4 fF more to AZP
        than to AZN, about 106 uV at the input, while the only extracted row
@@ -127,14 +127,16 @@ The findings are listed in the following table.
      - major
      - The clocked idle bench is to run with the extracted nulling amplifier
        at every corner, as a row of the project.
-     - pending until the layout exists
+     - idle at every corner and in the ten mismatch samples with the
+       extracted block (offset rows), and the matched hold wiring of the
+       design notes, 7.11
    * - D3
      - TRIM read as a level restarts the search when the tester holds it high
        past DONE, so a trial code is read as the result.
      - major
      - One synchronised rising edge of TRIM runs one search. DONE and CODE
        hold until the next rising edge, a load or a reset.
-     - logic bench with TRIM held high past DONE (pending)
+     - logic bench with TRIM held high past DONE (logic_bench)
    * - R13
      - Every clocked transient that failed stopped with "timestep too small"
        within 100 ns of an NCLK edge. A Newton iterate turns non-finite in
@@ -151,14 +153,17 @@ The findings are listed in the following table.
        pivrel 0.1 (design notes 6.12). The release is not yet well behaved:
        after the changes for R17 the clocked benches stopped again 160 ns
        after an edge, and every clocked bench now carries a step guard as a
-       simulation aid (design notes 7.6).
+       simulation aid (design notes 7.6); the sine deck runs without it
+       (design notes 8.4).
    * - R14
      - The trim run cost about 1 s of CPU per simulated us, beyond CI.
      - blocking
      - KLU in every transient and .ac bench (.noise on the default solver),
        a 5 ns d_cosim output delay, the DAC decoder cut from 254 to 60
        switches, a PWL clock, only measured vectors saved.
-     - the CPU table of the README, from the CI run
+     - the CPU table of the README, from the CI run; the trim budget as a
+       count of Newton iterations (project row trim_work, design notes 8.1);
+       the sine, idle and whole-CI budgets are on the pending list
    * - R15
      - clock_phases set most time points and kicked the delay outputs below
        ground.
@@ -282,7 +287,7 @@ The findings are listed in the following table.
      - major
      - The valid rule covers it: the input leaves ACT only once a code is
        loaded or searched.
-     - logic bench (pending)
+     - logic bench, search then reset then load (logic_bench)
    * - N4
      - The hold reset and the first phi2 after RST_N can overlap by a few
        nanoseconds.
