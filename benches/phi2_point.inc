@@ -31,7 +31,9 @@
 * ----------------------------------------------------------------------------
 *  Power-up in phi1
 * ----------------------------------------------------------------------------
-tran 1u 1.5m 0 10u uic
+* A 5 us step cap: with 10 us the slow loop_nulling run at -15 mV stopped at
+* 84.2 us with a non-finite iterate (design notes 8.5).
+tran 1u 1.5m 0 5u uic
 let stop_time = time[length(time)-1]
 if stop_time < 1.4999m
   echo "power-up transient stopped early"
