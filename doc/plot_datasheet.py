@@ -35,7 +35,7 @@ def plot_gain(folder, output, label):
     for corner in CORNERS:
         frequency, gain = read_response(folder / "spec" / "ac" / corner / "ac_response.txt")
         axes.semilogx(frequency, gain, color=COLOURS[corner], label=corner)
-    axes.axhspan(64.8, 66.8, color="0.9", label="limit at 100 Hz")
+    axes.vlines(100, 64.8, 66.8, color="black", linewidth=3, label="limit at 100 Hz")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Closed-loop gain (dB)")
     axes.set_ylim(40, 70)

@@ -22,9 +22,10 @@ CORNERS = ("typical", "slow", "fast")
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
 SOURCES = {
-    "schematic": "channel",
-    "configured": "drawn block",
-    "netlist": "logic",
+    "logic": "logic",
+    "flow": "logic",
+    "model": "model",
+    "loop_autozero": "drawn block",
 }
 
 
@@ -120,7 +121,7 @@ def table_rows(rows, values):
         if figures:
             least = worst_margin(row, figures)
             verdict = number(least) if least >= 0 else f"{number(least)} (missed)"
-            source = ", ".join(sorted(SOURCES.get(source, source) for source in sources))
+            source = SOURCES.get(row["figure"].split(".")[0], "channel")
         else:
             verdict, source = "no figure", ""
         body.append([name, limit(row), row.get("unit", ""),

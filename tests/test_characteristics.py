@@ -6,8 +6,8 @@ import pytest
 from model.characteristics import group, margin, read_rows, table, worst_margin
 from model.run_values import RunFolderError
 
-GAIN = {"name": "gain", "min": 64.8, "max": 66.8, "unit": "dB", "about": "Gain"}
-NOISE = {"name": "noise", "max": 450, "unit": "nV/rtHz", "about": "Noise"}
+GAIN = {"name": "gain", "figure": "ac.gain_db", "min": 64.8, "max": 66.8, "unit": "dB", "about": "Gain"}
+NOISE = {"name": "noise", "figure": "noise.noise_nv", "max": 450, "unit": "nV/rtHz", "about": "Noise"}
 
 
 def test_margin_to_the_nearer_limit():
@@ -80,3 +80,12 @@ def test_markdown_block_is_spliced_once():
     assert "| Gain (gain) | at least 64.80, at most 66.80 | dB | 66.00 |" in text
     with pytest.raises(RunFolderError, match="marked"):
         splice("no markers\n", block)
+
+
+def test_source_follows_the_bench():
+    from model.characteristics import table_rows
+    rows = [GAIN, {"name": "logic_bench", "figure": "logic.failures", "max": 0},
+            {"name": "model_agreement", "figure": "model.gain_error_db", "min": -0.3, "max": 0.3}]
+    values = [("gain", "typical", 66.0, "schematic"), ("logic_bench", "typical", 0.0, "configured"),
+              ("model_agreement", "slow", -0.0007, "schematic")]
+    assert [cells[-1] for cells in table_rows(rows, values)[1:]] == ["channel", "logic", "model"]
