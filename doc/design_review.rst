@@ -163,7 +163,7 @@ The findings are listed in the following table.
        switches, a PWL clock, only measured vectors saved.
      - the CPU table of the README, from the CI run; the trim budget as a
        count of Newton iterations (project row trim_work, design notes 8.1);
-       the sine, idle and whole-CI budgets are on the pending list
+       the sine and whole-CI budgets are on the pending list
    * - R15
      - clock_phases set most time points and kicked the delay outputs below
        ground.
