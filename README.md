@@ -188,7 +188,8 @@ extraction, its spec row and the planted layout fault) and
 signoff/readout.toml (31 of 31 spec items, the three planted faults in 36 s).
 The 35-minute budget of design review R14 is missed by about a minute, and
 the row stays on the pending list. Later commits change only documents, the
-generated tables and plots, and the pending list.
+generated tables and plots with their generator (model/characteristics.py,
+whose tests pass), and the pending list.
 
 Each ngspice run has one thread, and up to eight ran at once. The times
 below are the wall times of the runs in that CI run, which the single thread
