@@ -152,7 +152,7 @@ The findings are listed in the following table.
        name (CI run of commit 327158b), and the sine at slow and fast with
        pivrel 0.1 (design notes 6.12). The release is not yet well behaved:
        after the changes for R17 the clocked benches stopped again 160 ns
-       after an edge, and every clocked bench now carries a step guard as a
+       after an edge, and the clocked benches now carry a step guard as a
        simulation aid (design notes 7.6); the sine deck runs without it
        (design notes 8.4).
    * - R14

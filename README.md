@@ -99,13 +99,17 @@ note that an operating point converged only by ngspice's transient fallback.
 For the frozen-phase benches that point is a phi2 try that lost the supply
 and was discarded (design notes 6.6); the figure comes from the next try.
 
-Every clocked bench carries a step guard, a bench source with PWL corners in
-the 300 ns after each NCLK edge that caps the time step where clock_phases
-releases its latch (design notes 6.1 and 7.6). It is a simulation aid for a
-simulator failure, and it costs about a third more CPU.
+The idle, correction, sweep and trim benches carry a step guard, a bench
+source with PWL corners in the 300 ns after each NCLK edge that caps the time
+step where clock_phases releases its latch (design notes 6.1 and 7.6). It is
+a simulation aid for a simulator failure. It cost 30 to 40 % more CPU in the
+idle and trim runs of the first cut, and 12 % in the sine run, which now runs
+without it (design notes 8.4).
 
 Outside CI, `make crossings` ran the shortest bench of each block at ten
-crossings of the specification's ranges (doc/crossings.rst). Of the 80 runs,
+crossings of the specification's ranges (at 8377b17, with the loop_nulling
+runs repeated at 6f10a4a, doc/crossings.rst), before the hold wiring was
+matched. Of the 80 runs,
 79 met every limit; the nulling loop at ss with bcs passives stopped in its
 power-up transient. An earlier run of the same target, which still ran the
 nulling loop with +-15 mV inserted, gave 55.1 dB of nulling-loop gain at
@@ -132,7 +136,7 @@ row's own deck beside it. Its input noise is 180, 171 and 193 nV/rtHz
 averaged over 1 Hz to 1 kHz (model, sim cd058af), below the frozen .noise
 estimate, although it folds the nulling amplifier's white noise by 2.2 to
 2.5 and not by sqrt(2) (design notes 9.3). The model bench takes 30 to 50 s
-of CPU at each corner. The planted fault `cells/faults/r2_half_open.patch`
+of CPU at each corner (sim cd058af). The planted fault `cells/faults/r2_half_open.patch`
 leaves half of R2 open; on a patched copy the gain fell to 60.09 dB at
 typical, in the model and on transistors, and the gain row failed there
 (`signoff sim` of the ac and model benches at typical).
