@@ -15,8 +15,8 @@ PERIOD_US = 70
 FIRST_RISE_US = 35
 EDGE_NS = 5
 PERIODS = 200
-GUARD_START_NS = 20
-GUARD_POINTS = 31
+GUARD_START_NS = 40
+GUARD_POINTS = 18
 
 corners = ["0 0"]
 for k in range(PERIODS):
@@ -40,9 +40,10 @@ for k in range(0, len(corners), 8):
 lines += ["+ )", "Rclk  nclk_source nclk 200", ".ends nulling_clock", ""]
 
 # Step guard, a simulation aid that drives nothing.  Its PWL corners every
-# 10 ns from 20 to 320 ns after each NCLK edge cap the time step where
-# clock_phases releases its non-overlap latch; a longer step there can send a
-# Newton iterate non-finite, and ngspice then never recovers.
+# 10 ns from 40 to 210 ns after each NCLK edge cap the time step where
+# clock_phases releases its non-overlap latch, 75 to 159 ns after the edge at
+# the corners and crossings.  A longer step there can send a Newton iterate
+# non-finite, and ngspice then never recovers.
 guard = ["0 0"]
 for k in range(PERIODS):
     rise = FIRST_RISE_US + PERIOD_US * k

@@ -40,8 +40,10 @@ Xload out vmid nclk 0 sampling_load
 
 * pivrel = 0.1 as in the trim deck: with the default threshold the run at slow
 * stopped with "timestep too small" 16 ns after the NCLK edge at 3.5 ms
-* (design notes, "The sine at slow").
-.option klu pivrel=0.1
+* (design notes, "The sine at slow").  reltol is 1e-3 here, because the
+* amplitude moves by 2 uV from the 1e-4 of every other deck and the run takes
+* 45 % of the Newton iterations (design notes, "Tolerance of the sine run").
+.option klu pivrel=0.1 reltol=1e-3
 
 .control
 set wr_vecnames

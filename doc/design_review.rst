@@ -153,8 +153,10 @@ The findings are listed in the following table.
        pivrel 0.1 (design notes 6.12). The release is not yet well behaved:
        after the changes for R17 the clocked benches stopped again 160 ns
        after an edge, and the clocked benches now carry a step guard as a
-       simulation aid (design notes 7.6); the sine deck runs without it
-       (design notes 8.4).
+       simulation aid (design notes 7.6), now in the window of 40 to 210 ns
+       after each edge (8.6). Without it eleven of twelve trim runs finish,
+       and the slow +18 mV run stops 158 ns after an edge. The sine deck runs
+       without it (design notes 8.4).
    * - R14
      - The trim run cost about 1 s of CPU per simulated us, beyond CI.
      - blocking
@@ -163,7 +165,9 @@ The findings are listed in the following table.
        switches, a PWL clock, only measured vectors saved.
      - the CPU table of the README, from the CI run; the trim budget as a
        count of Newton iterations (project row trim_work, design notes 8.1);
-       the sine and whole-CI budgets are on the pending list
+       the narrower step guard (8.6), the sine deck's reltol of 1e-3 (8.7)
+       and the order of the project rows (8.8) for the sine and whole-CI
+       budgets
    * - R15
      - clock_phases set most time points and kicked the delay outputs below
        ground.

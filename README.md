@@ -100,11 +100,12 @@ For the frozen-phase benches that point is a phi2 try that lost the supply
 and was discarded (design notes 6.6); the figure comes from the next try.
 
 The idle, correction, sweep and trim benches carry a step guard, a bench
-source with PWL corners in the 300 ns after each NCLK edge that caps the time
-step where clock_phases releases its latch (design notes 6.1 and 7.6). It is
-a simulation aid for a simulator failure. It cost 30 to 40 % more CPU in the
-idle and trim runs of the first cut, and 12 % in the sine run, which now runs
-without it (design notes 8.4).
+source with PWL corners from 40 to 210 ns after each NCLK edge that caps the
+time step where clock_phases releases its latch (design notes 6.1, 7.6 and
+8.6). It is a simulation aid for a simulator failure. In the trim runs it
+costs about 14 % more Newton iterations than none, and without it one of the
+twelve trim runs stops. The sine runs without it (design notes 8.4) and with
+reltol 1e-3 (8.7).
 
 Outside CI, `make crossings` ran the shortest bench of each block at ten
 crossings of the specification's ranges (at 8377b17, with the loop_nulling
