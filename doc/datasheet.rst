@@ -248,7 +248,7 @@ search rounds instead of truncating. Each bit holds its trial code for eight
 NCLK periods, then the comparator is strobed on an NCLK edge, and the bit is
 kept when OUT is above VMID. A search takes 71 NCLK periods (about 5.0 ms)
 from the synchronised TRIM edge; phi2 is held off for 4.375 ms of it (CI
-run of 65a23cc, every trim run). During that time leakage moves the aux
+run of f32efba, every trim run). During that time leakage moves the aux
 holds by a few millivolts at fast (85 C, 4.3 mV in the first cut); the trim
 bench waits twelve periods after phi2
 resumes before it reads the residual. SEARCH then returns low, phi2 resumes, and the residual
@@ -454,13 +454,14 @@ trim-sweep`` the trim residual at every DAC code (doc/trim_sweep.rst).
 Every transient bench finishes at every corner that its row names and in all
 ten mismatch samples, and every row of the specification that has a bench is
 met, with the nulling amplifier simulated from its extracted layout (CI run
-of commit 65a23cc, SIGNOFF PASS for both configurations). The stretch limit of +-100 uV on the offset is met by all
+of commit f32efba, SIGNOFF PASS for both configurations). The stretch limit of +-100 uV on the offset is met by all
 ten samples. The drawn nulling amplifier passes DRC and LVS, and its own
 configuration signs off.
 
 The benches, their analyses and the figures that they print are listed in
 the architecture of the channel and in signoff/readout.toml. Every row that is
 not met yet, and every part of the specification not built yet, is listed in
-signoff/pending with its reason. The CPU budget of the sine run and the
-35-minute budget of the whole CI run (2163 s) are missed, and two crossing runs of the nulling loop
-are open (doc/crossings.rst).
+signoff/pending with its reason. The CPU budgets of the runs and the
+35-minute budget of the whole CI run are met (1503 s in the CI run of
+f32efba). Two crossing runs of the nulling loop are open (doc/crossings.rst
+and design notes 8.2 and 8.3).

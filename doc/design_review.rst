@@ -166,8 +166,8 @@ The findings are listed in the following table.
      - the CPU table of the README, from the CI run; the trim budget as a
        count of Newton iterations (project row trim_work, design notes 8.1);
        the narrower step guard (8.6), the sine deck's reltol of 1e-3 (8.7)
-       and the order of the project rows (8.8) for the sine and whole-CI
-       budgets
+       and the order of the project rows (8.8), after which the CI run of
+       f32efba met every budget (sine 456 s, whole CI 1503 s)
    * - R15
      - clock_phases set most time points and kicked the delay outputs below
        ground.
