@@ -108,17 +108,16 @@ twelve trim runs stops. The sine runs without it (design notes 8.4) and with
 reltol 1e-3 (8.7).
 
 Outside CI, `make crossings` ran the shortest bench of each block at ten
-crossings of the specification's ranges (at 8377b17, with the loop_nulling
-runs repeated at 6f10a4a, doc/crossings.rst), before the hold wiring was
-matched. Of the 80 runs,
-79 met every limit; the nulling loop at ss with bcs passives stopped in its
-power-up transient. An earlier run of the same target, which still ran the
-nulling loop with +-15 mV inserted, gave 55.1 dB of nulling-loop gain at
-+15 mV at ff with wcs passives, against the 60 dB of the project's row.
-Both cases were run again at c633bc8 with signoff sim (design notes 8.2 and
-8.3) and gave the same result, and both are on the pending list. Of the
-changes tried for the second, an aux degeneration of 11 units instead of 16
-meets the row there, but it was not taken (design notes 8.3).
+crossings of the specification's ranges at 3bd187f (doc/crossings.rst). Of
+the 80 runs, 77 met every limit. Three power-up transients of the
+frozen-phase benches stopped (loop_nulling and loop_main at ss with bcs
+passives, loop_main at ss, -20 C, 3.6 V and 1.6 V common mode), and the
+changes of the power-up that were tried moved the stops to other runs
+(design notes 8.2 and 8.9). The nulling loop with +-15 mV inserted at every
+crossing (signoff sim) gave under 60 dB at three ff crossings (design notes
+8.3). An aux degeneration of 11 units instead of 16 meets that row there,
+but it was not taken, because its slow frozen-phase benches do not run
+through. These cases are on the pending list.
 
 `make -j2 trim_offsets` ran the trim bench at +5 mV in the ten fixed-seed
 mismatch samples at typical, and with a main-amplifier offset inserted
