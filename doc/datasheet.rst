@@ -302,8 +302,8 @@ The correction reaches at least +-15 mV of main-amplifier offset of either
 sign at every corner, with the nulling loop's DC gain above 60 dB at both
 ends, as the correction_range and nulling_gain_range rows show. At three ff
 crossings outside those corners (3.0 V at 85 C, and wcs passives at 3.6 V)
-the gain at one end of the range falls to 54.0 to 55.1 dB (design notes
-8.3).
+the gain at one end of the range falls to 54.0 to 55.1 dB (signoff sim of
+loop_nulling at 3bd187f, design notes 8.3).
 
 9. Trim logic
 =============
@@ -466,7 +466,8 @@ the architecture of the channel and in signoff/readout.toml. Every row that is
 not met yet, and every part of the specification not built yet, is listed in
 signoff/pending with its reason. The CPU budgets of the runs and the
 35-minute budget of the whole CI run are met (1503 s in the CI run of
-f32efba). Outside CI, three power-up transients at the crossings stop, and
-the nulling loop's gain at the ends of the correction range is under 60 dB
-at three ff crossings (doc/crossings.rst and design notes 8.2, 8.3 and
-8.9).
+f32efba). Outside CI, three power-up transients at the crossings stop (make
+crossings at 3bd187f), and the nulling loop's gain at the ends of the
+correction range is under 60 dB at three ff crossings (signoff sim at
+3bd187f). Both are described in doc/crossings.rst and design notes 8.2, 8.3
+and 8.9.

@@ -200,8 +200,8 @@ The findings are listed in the following table.
        0.45 V (design notes, section 7).
      - correction_range (inserted offsets of -15 to +15 mV, every corner)
        and nulling_gain_range (loop_nulling at +-15 mV, at least 60 dB);
-       at three ff crossings the gain at one end is 54.0 to 55.1 dB, on the
-       pending list (design notes 8.3)
+       at three ff crossings the gain at one end is 54.0 to 55.1 dB (signoff
+       sim at 3bd187f), on the pending list (design notes 8.3)
    * - R18
      - The phi2 operating points of the frozen-phase benches failed at slow
        and fast.

@@ -102,9 +102,9 @@ and was discarded (design notes 6.6); the figure comes from the next try.
 The idle, correction, sweep and trim benches carry a step guard, a bench
 source with PWL corners from 40 to 210 ns after each NCLK edge that caps the
 time step where clock_phases releases its latch (design notes 6.1, 7.6 and
-8.6). It is a simulation aid for a simulator failure. In the trim runs it
-costs about 14 % more Newton iterations than none, and without it one of the
-twelve trim runs stops. The sine runs without it (design notes 8.4) and with
+8.6). It is a simulation aid for a simulator failure. In copies of the
+twelve trim runs of the CI run of c633bc8 it cost about 14 % more Newton
+iterations than none, and without it one of them stopped. The sine runs without it (design notes 8.4) and with
 reltol 1e-3 (8.7).
 
 Outside CI, `make crossings` ran the shortest bench of each block at ten
@@ -114,8 +114,8 @@ frozen-phase benches stopped (loop_nulling and loop_main at ss with bcs
 passives, loop_main at ss, -20 C, 3.6 V and 1.6 V common mode), and the
 changes of the power-up that were tried moved the stops to other runs
 (design notes 8.2 and 8.9). The nulling loop with +-15 mV inserted at every
-crossing (signoff sim) gave under 60 dB at three ff crossings (design notes
-8.3). An aux degeneration of 11 units instead of 16 meets that row there,
+crossing (signoff sim at 3bd187f) gave 54.0 to 55.1 dB at three ff
+crossings, against 60 dB (design notes 8.3). An aux degeneration of 11 units instead of 16 meets that row there,
 but it was not taken, because its slow frozen-phase benches do not run
 through. These cases are on the pending list.
 
