@@ -62,6 +62,11 @@ ac dec 20 1m 100meg
 let loop   = -v(azn)/v(azgate)
 let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+set wr_vecnames
+set wr_singlescale
+wrdata autozero_loop.txt loop_re loop_im
 meas ac gain_dc   find loopdb at=1m
 meas ac ugf_found when loopdb=0 cross=last
 meas ac ph_ugf    find loopph when loopdb=0 cross=last

@@ -57,6 +57,11 @@ let loop = -v(auxp_drive)/v(auxp_gate)
 let loop_db = db(loop)
 let loop_phase = cph(loop)*180/pi
 let dc_real = real(loop[0])
+let loop_re = real(loop)
+let loop_im = imag(loop)
+set wr_vecnames
+set wr_singlescale
+wrdata nulling_loop.txt loop_re loop_im
 let dc_db = loop_db[0]
 meas ac ugf when loop_db=0 fall=last
 meas ac phase_ugf find loop_phase at=ugf

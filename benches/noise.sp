@@ -1,16 +1,10 @@
-noise: average input noise 1 Hz to 1 kHz, frozen phi2, with folding factor
+noise: input noise spectra of every device, frozen phi2
 * ============================================================================
 *  noise.sp                input noise estimate, frozen phi2
 * ============================================================================
-* ngspice has no periodic noise analysis, so this is a .noise estimate in the
-* frozen amplify phase, with a folding factor of sqrt(2) (2 in power) on the
-* whole spectrum.  The nulling amplifier's own noise is also sampled onto AZN
-* in every phi1 and held through phi2.  The channel model (model/channel.py)
-* puts the phi1 loop's noise bandwidth at 23 to 31 kHz, above half the clock
-* frequency, and folds the nulling amplifier's white noise by 2.2 to 2.5.
-* Its total stays below this estimate, because the frozen analysis keeps the
-* nulling amplifier's flicker noise, which the autozero removes, and scales
-* R1 and the main amplifier too.
+* The frozen amplify phase, by .noise.  ngspice has no periodic noise
+* analysis, so the clocked estimate is made from this run's spectra, split
+* by device, by the noise bench (model/noise_bench.py).
 .include cells/readout.spice
 .include benches/fixture.inc
 .include benches/loop_fixture.inc
@@ -62,19 +56,20 @@ if $supply_error > 1e-3
   echo "no noise: the phi2 operating point was not found"
   quit 1
 end
-noise v(out) vin dec 20 1 1k
+* A summary every point keeps each device's spectrum in the plot.
+noise v(out) vin dec 20 1 1k 1
 * Plot names carry a number shared by every analysis of the run, which the
 * tries above change, so the plots are taken by position: the integrated
 * noise is current after the analysis, and the spectrum is the one before.
 let average = inoise_total/sqrt(999)*1e9
-let estimate = average*1.41421356
-echo "noise_nv = $&estimate"
 echo "frozen_noise_nv = $&average"
-echo "folding_factor = 1.41421356"
 setplot previous
+set filetype=ascii
+write noise_spectra.raw
 let density_1k = inoise_spectrum[length(inoise_spectrum)-1]*1e9
 let density_10 = inoise_spectrum[20]*1e9
 echo "density_10hz_nv = $&density_10"
 echo "density_1khz_nv = $&density_1k"
+echo "noise_done = 1"
 .endc
 .end

@@ -29,17 +29,28 @@ bandwidth B_2.  Its own autozero in phi1 samples its noise onto AZN through
 the phi1 loop's bandwidth B_1, and that sample stands for a whole period.
 The samples are taken half a period apart, while each loop settles in a few
 microseconds, so the three parts are treated as uncorrelated.  The white
-density of the nulling amplifier is therefore multiplied, in power, by
+density W of the nulling amplifier is therefore multiplied, in power, by
 
-    F^2 = 1/2 + B_2 / (2 f_s) + 2 B_1 / f_s
+    F^2 = 1/2 + (W_2/W) B_2 / (2 f_s) + (W_1/W) 2 B_1 / f_s
 
-where B_1 and B_2 are computed from the simulated loop gains.  The main
+where B_1 and B_2 are the noise bandwidths of the two loops' closed-loop
+responses, taken from the loop benches.  W is the floor of the amplifier's
+own density.  A sample also holds the flicker noise that the loop passes
+above half the clock frequency, where the correlated sample no longer
+removes it, so each sample term takes W_k, the mean density over those
+frequencies weighted by that loop's |H|^2, in place of W.  The main
 amplifier's white noise is nulled in phi2 and passes in phi1, with the held
-phi2 correction added: ``S_m (1/2 + B_2 / (2 f_s))``.  Flicker noise of
+phi2 correction added: ``W_m / 2 + W_m2 B_2 / (2 f_s)``.  Flicker noise of
 either amplifier is removed by the correlated sample, which leaves
-``4 sin^2(pi f delay)`` of it for a correction that is ``delay`` old.  The
-phase gaps, the main amplifier's white noise left in phi2 above the nulling
-loop's bandwidth (about 5 % more of its density) and the correlation
+``4 sin^2(pi f delay)`` of it for a correction that is ``delay`` old.
+
+Each of the four holds samples kT/C.  The AZP and AZN samples offset the
+nulling amplifier by kT/C over its alpha, and the correction it leaves on
+AUXP stands for a whole period.  The AUXP and AUXN samples offset the main
+amplifier by kT/C over its alpha while phi1 holds them, half a period.
+
+The phase gaps, the main amplifier's white noise left in phi2 above the
+nulling loop's bandwidth (about 5 % more of its density) and the correlation
 between the samples are not modelled.
 """
 
@@ -53,6 +64,7 @@ CLOCK_FREQUENCY = 14.28e3          # Hz, NCLK
 SENSITIVITY = 7.92e-3              # V/K, six diodes at -1.32 mV/K
 BAND = (1.0, 1000.0)               # Hz, noise and resolution band
 ROW_FREQUENCY = 100.0              # Hz, gain row
+HOLD_CAPACITANCE = 2.5e-12         # F, each of the four holds
 
 # offset budget terms of the architecture, section 4, three sigma, input-referred
 HOLD_CHARGE_UV = 30.0              # hold-switch charge mismatch over alpha
@@ -239,9 +251,11 @@ def thermal_density(resistance, temperature_c):
     return 4 * BOLTZMANN * (temperature_c + 273.15) * resistance
 
 
-def noise_bandwidth(frequency, transfer):
-    """Integral of |H|^2 over frequency for a transfer of unity in band."""
-    return float(integrate(np.abs(transfer) ** 2, frequency))
+def noise_bandwidth(frequency, transfer, top=math.inf):
+    """Integral of |H|^2 over frequency up to top, for a transfer of unity in band."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = frequency <= top
+    return float(integrate(np.abs(np.asarray(transfer)[inside]) ** 2, frequency[inside]))
 
 
 def closed_loop(loop_gain):
@@ -249,10 +263,15 @@ def closed_loop(loop_gain):
     return loop_gain / (1 + loop_gain)
 
 
+def sampled_density(variance, frequency, hold_share=1.0, clock=CLOCK_FREQUENCY):
+    """Baseband density of uncorrelated samples of a variance, each held for hold_share of a period."""
+    hold = hold_share / clock
+    return 2 * variance * hold ** 2 * clock * np.sinc(np.asarray(frequency) * hold) ** 2
+
+
 def held_density(density, bandwidth, frequency, hold_share=1.0, clock=CLOCK_FREQUENCY):
     """Baseband density of white noise sampled at clock and held for hold_share of a period."""
-    hold = hold_share / clock
-    return 2 * density * bandwidth * hold ** 2 * clock * np.sinc(np.asarray(frequency) * hold) ** 2
+    return sampled_density(density * bandwidth, frequency, hold_share, clock)
 
 
 def correlated_residue(frequency, delay):
@@ -269,9 +288,57 @@ def white_level(frequency, density, low=1e3, high=1e6):
     return float(np.min(np.asarray(density)[inside]))
 
 
-def folding_factor(phi1_bandwidth, phi2_bandwidth, clock=CLOCK_FREQUENCY):
+def unity_frequency(frequency, loop_gain):
+    """First frequency at which a loop gain falls below 1."""
+    below = np.flatnonzero(np.abs(np.asarray(loop_gain)) < 1)
+    if len(below) == 0 or below[0] == 0:
+        raise ModelError("the loop gain does not fall through 1 on its grid")
+    return float(np.asarray(frequency)[below[0]])
+
+
+def folding_density(frequency, density, loop_frequency, loop_transfer, top,
+                    clock=CLOCK_FREQUENCY):
+    """Mean of a density from half the clock frequency to top, weighted by a loop's |H|^2 (V^2/Hz).
+
+    The loop's closed-loop response is interpolated onto the density's grid
+    in log frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    loop_frequency = np.asarray(loop_frequency, dtype=float)
+    if frequency[-1] < top or loop_frequency[-1] < top or top <= clock / 2:
+        raise ModelError("the noise or loop grid ends below the folding band")
+    power = np.interp(np.log(frequency), np.log(loop_frequency),
+                      np.abs(np.asarray(loop_transfer)) ** 2)
+    above = (frequency >= clock / 2) & (frequency <= top)
+    weight = integrate(power[above], frequency[above])
+    if not weight > 0:
+        raise ModelError("the loop passes nothing above half the clock frequency")
+    return float(integrate(density[above] * power[above], frequency[above]) / weight)
+
+
+@dataclass(frozen=True)
+class Folding:
+    """Noise bandwidths of the two loops (Hz) and the densities that their samples hold (V^2/Hz)."""
+    phi1_bandwidth: float
+    phi2_bandwidth: float
+    nulling_phi1: float
+    nulling_phi2: float
+    main_phi2: float
+
+
+def folding_factor(folding, nulling_white, clock=CLOCK_FREQUENCY):
     """Amplitude factor F on the nulling amplifier's white noise (module docstring)."""
-    return math.sqrt(0.5 + phi2_bandwidth / (2 * clock) + 2 * phi1_bandwidth / clock)
+    return math.sqrt(0.5 + folding.nulling_phi2 / nulling_white * folding.phi2_bandwidth / (2 * clock)
+                     + folding.nulling_phi1 / nulling_white * 2 * folding.phi1_bandwidth / clock)
+
+
+def hold_density(frequency, temperature_c, main_alpha, nulling_alpha,
+                 capacitance=HOLD_CAPACITANCE, clock=CLOCK_FREQUENCY):
+    """kT/C of the four holds, referred to the amplifiers' inputs (V^2/Hz)."""
+    ktc = BOLTZMANN * (temperature_c + 273.15) / capacitance
+    return (2 * sampled_density(ktc / nulling_alpha ** 2, frequency, 1.0, clock)
+            + 2 * sampled_density(ktc / main_alpha ** 2, frequency, 0.5, clock))
 
 
 @dataclass(frozen=True)
@@ -281,49 +348,64 @@ class NoiseParts:
     resistors: np.ndarray
     main: np.ndarray
     nulling: np.ndarray
+    holds: np.ndarray
     second_stage: np.ndarray
     tap: np.ndarray
     strings: np.ndarray
 
     @property
     def total(self):
-        return (self.resistors + self.main + self.nulling + self.second_stage + self.tap
-                + self.strings)
+        return (self.resistors + self.main + self.nulling + self.holds + self.second_stage
+                + self.tap + self.strings)
 
 
-def input_noise(frequency, network, temperature_c, main_density, nulling_density,
-                phi1_bandwidth, phi2_bandwidth, stage1_gain, stage2_density, tap_density,
-                string_density, clock=CLOCK_FREQUENCY):
+def noise_gain(network, frequency):
+    """|(1 + Z2/R1) / (Z2/R1)|^2, from the main amplifier's input to ACT."""
+    ratio = network.feedback(np.asarray(frequency, dtype=float)) / network.r1
+    return np.abs((1 + ratio) / ratio) ** 2
+
+
+def nulling_noise(frequency, density, folding, clock=CLOCK_FREQUENCY):
+    """Nulling amplifier's own density after the autozero, at its input (V^2/Hz)."""
+    period = 1 / clock
+    white = white_level(frequency, density)
+    flicker = np.clip(density - white, 0, None)
+    return (white * 0.5
+            + held_density(folding.nulling_phi2, folding.phi2_bandwidth, frequency, 0.5, clock)
+            + held_density(folding.nulling_phi1, folding.phi1_bandwidth, frequency, 1.0, clock)
+            + flicker * correlated_residue(frequency, period / math.sqrt(6)))
+
+
+def main_noise(frequency, density, folding, clock=CLOCK_FREQUENCY):
+    """Main amplifier's own density as the clocked channel passes it, at its input (V^2/Hz)."""
+    period = 1 / clock
+    white = white_level(frequency, density)
+    flicker = np.clip(density - white, 0, None)
+    return (white * 0.5
+            + held_density(folding.main_phi2, folding.phi2_bandwidth, frequency, 0.5, clock)
+            + 0.5 * flicker * correlated_residue(frequency, period / (2 * math.sqrt(3))))
+
+
+def input_noise(frequency, network, temperature_c, main_density, nulling_density, folding,
+                alphas, stage1_gain, stage2_density, tap_density, string_density,
+                clock=CLOCK_FREQUENCY):
     """Input-referred noise of the channel in its parts, from block densities in V^2/Hz.
 
     main_density and nulling_density are the amplifiers' own input noise,
-    stage2_density is referred to the second stage's input, tap_density is
-    the noise of the DAC path to the main amplifier's non-inverting input and
-    string_density that of both detector strings.
+    alphas the main and nulling amplifiers' alpha, stage2_density is
+    referred to the second stage's input, tap_density is the noise of the
+    DAC path to the main amplifier's non-inverting input and string_density
+    that of both detector strings.
     """
     frequency = np.asarray(frequency, dtype=float)
-    period = 1 / clock
-
     resistors = (thermal_density(network.r1, temperature_c)
                  + thermal_density(network.r1 ** 2 / network.r2, temperature_c))
-    ratio = network.feedback(frequency) / network.r1
-    noise_gain = np.abs((1 + ratio) / ratio) ** 2
-
-    main_white = white_level(frequency, main_density)
-    main_flicker = np.clip(main_density - main_white, 0, None)
-    main = noise_gain * (main_white * 0.5
-                         + held_density(main_white, phi2_bandwidth, frequency, 0.5, clock)
-                         + 0.5 * main_flicker * correlated_residue(frequency, period / (2 * math.sqrt(3))))
-
-    nulling_white = white_level(frequency, nulling_density)
-    nulling_flicker = np.clip(nulling_density - nulling_white, 0, None)
-    nulling = noise_gain * (nulling_white * 0.5
-                            + held_density(nulling_white, phi2_bandwidth, frequency, 0.5, clock)
-                            + held_density(nulling_white, phi1_bandwidth, frequency, 1.0, clock)
-                            + nulling_flicker * correlated_residue(frequency, period / math.sqrt(6)))
-
+    gain = noise_gain(network, frequency)
+    main = gain * main_noise(frequency, main_density, folding, clock)
+    nulling = gain * nulling_noise(frequency, nulling_density, folding, clock)
+    holds = gain * hold_density(frequency, temperature_c, *alphas, clock=clock)
     second = stage2_density / np.abs(stage1_gain) ** 2
-    return NoiseParts(frequency, np.full(frequency.shape, resistors), main, nulling, second,
+    return NoiseParts(frequency, np.full(frequency.shape, resistors), main, nulling, holds, second,
                       np.asarray(tap_density, dtype=float), np.asarray(string_density, dtype=float))
 
 
@@ -331,7 +413,8 @@ def band_power(frequency, density, band=BAND):
     """Integral of a density over the band (V^2), on a fine grid interpolated in log-log."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if frequency[0] > band[0] or frequency[-1] < band[1]:
+    # ngspice's decade grid may end a rounding error short of the band
+    if frequency[0] > band[0] * (1 + 1e-9) or frequency[-1] < band[1] * (1 - 1e-9):
         raise ModelError(f"noise grid {frequency[0]:g} to {frequency[-1]:g} Hz misses the band")
     if np.any(density <= 0):
         raise ModelError("noise density is not positive")

@@ -17,11 +17,14 @@ from .ngspice import ROOT, SimulationError, assemble, read_phasors, read_spectru
 BLOCK_RESPONSES = ROOT / "benches/model/blocks_ac.sp"
 BLOCK_NOISE = ROOT / "benches/model/blocks_noise.sp"
 CHANNEL_AC = ROOT / "benches/ac.sp"
+AUTOZERO_LOOP = ROOT / "benches/loop_autozero.sp"
+NULLING_LOOP = ROOT / "benches/loop_nulling.sp"
 
 # The nulling amplifier's pole is fitted where its lag is near 70 deg, above
 # the few hertz where the leakage of its open AZN switch closes its own loop.
 NULLING_LAG = 70.0
 MAIN_OFFSET_RANGE = 15e-3          # V, correction range of the architecture, section 3
+TAIL = 100.0                       # noise bandwidth integrated to this times the unity-gain frequency
 
 
 @dataclass(frozen=True)
@@ -33,11 +36,19 @@ class Blocks:
     alpha: float
     stage2: channel.Amplifier
     frequency: np.ndarray
-    phi1_loop: np.ndarray
-    phi2_loop: np.ndarray
     tap: np.ndarray
     main_offset: float
     nulling_offset: float
+    nulling_alpha: float
+
+
+@dataclass(frozen=True)
+class Loops:
+    """Return ratios of the phi1 (autozero) and phi2 (nulling) loops, from the loop benches."""
+    phi1_frequency: np.ndarray
+    phi1: np.ndarray
+    phi2_frequency: np.ndarray
+    phi2: np.ndarray
 
 
 def at(frequency, values, point):
@@ -112,9 +123,9 @@ def read_blocks(folder, figures):
     main_offset = figure(figures, "stage1_out_dc_v") / (1 + network.r2 / network.r1)
     nulling_offset = figure(figures, "null_hold_v") / nulling_alpha
 
-    return Blocks(network, main, nulling, alpha, stage2_amplifier, frequency,
-                  phi1_loop=own_aux_gain, phi2_loop=nulling_gain * aux_gain / main_gain,
-                  tap=tap["z"], main_offset=main_offset, nulling_offset=nulling_offset)
+    return Blocks(network, main, nulling, alpha, stage2_amplifier, frequency, tap=tap["z"],
+                  main_offset=main_offset, nulling_offset=nulling_offset,
+                  nulling_alpha=nulling_alpha)
 
 
 def same_grid(reference, frequency):
@@ -132,12 +143,76 @@ def figure(figures, name):
 
 
 # ----------------------------------------------------------------------------
+#  Loops
+# ----------------------------------------------------------------------------
+
+def read_loops(folder):
+    """Return ratios that loop_autozero.sp and loop_nulling.sp left in folder.
+
+    Both decks define the ratio so that negative feedback is positive at DC.
+    """
+    folder = Path(folder)
+    tables = []
+    for name in ("autozero_loop", "nulling_loop"):
+        frequency, table = read_phasors(folder / f"{name}.txt", ["loop"])
+        if table["loop"][0].real <= 0:
+            raise channel.ModelError(f"{name}: the loop is not negative feedback at DC")
+        tables += [frequency, table["loop"]]
+    return Loops(*tables)
+
+
+def run_loops(folder, header, netlist):
+    """Run both loop benches at the corner; each must reach its phase margin."""
+    for deck, name in ((AUTOZERO_LOOP, "autozero_loop"), (NULLING_LOOP, "nulling_loop")):
+        figures = run(assemble(deck, header, netlist), folder, name, None)
+        figure(figures, "pm_deg")
+    return read_loops(folder)
+
+
+# ----------------------------------------------------------------------------
 #  Noise
 # ----------------------------------------------------------------------------
 
-def read_noise(folder, blocks, temperature_c):
-    """Input noise parts on the noise grid, the two loops' noise bandwidths and the
-    nulling amplifier's white density."""
+@dataclass(frozen=True)
+class BlockNoise:
+    """Block densities on the noise grid (V^2/Hz) and what the model makes of them."""
+    frequency: np.ndarray
+    main: np.ndarray
+    nulling: np.ndarray
+    folding: channel.Folding
+    parts: channel.NoiseParts
+
+    @property
+    def nulling_white(self):
+        return channel.white_level(self.frequency, self.nulling)
+
+    @property
+    def folding_factor(self):
+        return channel.folding_factor(self.folding, self.nulling_white)
+
+
+def loop_folding(frequency, main, nulling, loops):
+    """Noise bandwidths of the two loops and the densities that their samples hold.
+
+    The aux gate's capacitance leaves about 2 % of the nulling loop's return
+    ratio above a few megahertz, a passive path that carries no amplifier
+    noise, so each loop is integrated to TAIL times its unity-gain frequency,
+    where a one-pole tail would leave under 1 % of the bandwidth.
+    """
+    phi1 = channel.closed_loop(loops.phi1)
+    phi2 = channel.closed_loop(loops.phi2)
+    top1 = TAIL * channel.unity_frequency(loops.phi1_frequency, loops.phi1)
+    top2 = TAIL * channel.unity_frequency(loops.phi2_frequency, loops.phi2)
+    return channel.Folding(
+        phi1_bandwidth=channel.noise_bandwidth(loops.phi1_frequency, phi1, top1),
+        phi2_bandwidth=channel.noise_bandwidth(loops.phi2_frequency, phi2, top2),
+        nulling_phi1=channel.folding_density(frequency, nulling, loops.phi1_frequency, phi1, top1),
+        nulling_phi2=channel.folding_density(frequency, nulling, loops.phi2_frequency, phi2, top2),
+        main_phi2=channel.folding_density(frequency, main, loops.phi2_frequency, phi2, top2))
+
+
+def read_noise(folder, blocks, loops, temperature_c):
+    """Input noise parts of the model from the block spectra in folder."""
     folder = Path(folder)
     frequency, main = read_spectrum(folder / "main_noise.txt", "inoise_spectrum")
     spectra = {}
@@ -147,12 +222,9 @@ def read_noise(folder, blocks, temperature_c):
         grid, density = read_spectrum(folder / f"{name}.txt", column)
         same_grid(frequency, grid)
         spectra[name] = density
-
-    for loop in (blocks.phi1_loop, blocks.phi2_loop):
-        if at(blocks.frequency, loop, channel.ROW_FREQUENCY).imag >= 0:
-            raise channel.ModelError("a nulling loop is not negative feedback at 100 Hz")
-    phi1_bandwidth = channel.noise_bandwidth(blocks.frequency, channel.closed_loop(blocks.phi1_loop))
-    phi2_bandwidth = channel.noise_bandwidth(blocks.frequency, channel.closed_loop(blocks.phi2_loop))
+    main = main ** 2
+    nulling = spectra["nulling_noise"] ** 2
+    folding = loop_folding(frequency, main, nulling, loops)
 
     # The DAC path to the main amplifier's gate carries no current, so its
     # noise is taken as the thermal noise of its resistance.
@@ -162,11 +234,19 @@ def read_noise(folder, blocks, temperature_c):
     amplifier = channel.composite_gain(blocks.main, blocks.nulling, blocks.alpha, frequency)
     stage1 = channel.first_stage_gain(blocks.network, amplifier, frequency)
     parts = channel.input_noise(
-        frequency, blocks.network, temperature_c, main ** 2, spectra["nulling_noise"] ** 2,
-        phi1_bandwidth, phi2_bandwidth, stage1, spectra["second_stage_noise"] ** 2,
+        frequency, blocks.network, temperature_c, main, nulling, folding,
+        (blocks.alpha, blocks.nulling_alpha), stage1, spectra["second_stage_noise"] ** 2,
         tap, 2 * spectra["string_noise"] ** 2)
-    nulling_white = channel.white_level(frequency, spectra["nulling_noise"] ** 2)
-    return parts, phi1_bandwidth, phi2_bandwidth, nulling_white
+    return BlockNoise(frequency, main, nulling, folding, parts)
+
+
+def model_blocks(folder, header, netlist, temperature_c):
+    """Block runs, loop runs and the model's noise at one corner."""
+    figures = run(assemble(BLOCK_RESPONSES, header, netlist), folder, "blocks_ac", "blocks_done")
+    blocks = read_blocks(folder, figures)
+    run(assemble(BLOCK_NOISE, header, netlist), folder, "blocks_noise", "noise_done")
+    loops = run_loops(folder, header, netlist)
+    return blocks, read_noise(folder, blocks, loops, temperature_c)
 
 
 # ----------------------------------------------------------------------------
@@ -180,19 +260,20 @@ def environment(name):
     return value
 
 
-def main():
+def bench_setting():
+    """Run folder, corner header, netlist and temperature that signoff gives a command bench."""
     folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    temperature_c = float(environment("SIGNOFF_TEMP"))
     folder.mkdir(parents=True, exist_ok=True)
+    return (folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+            float(environment("SIGNOFF_TEMP")))
 
-    # block runs
-    figures = run(assemble(BLOCK_RESPONSES, header, netlist), folder, "blocks_ac", "blocks_done")
-    blocks = read_blocks(folder, figures)
-    run(assemble(BLOCK_NOISE, header, netlist), folder, "blocks_noise", "noise_done")
-    parts, phi1_bandwidth, phi2_bandwidth, nulling_white = read_noise(folder, blocks,
-                                                                      temperature_c)
+
+def main():
+    folder, header, netlist, temperature_c = bench_setting()
+
+    # block and loop runs
+    blocks, noise = model_blocks(folder, header, netlist, temperature_c)
+    parts = noise.parts
 
     # channel on transistors, the gain row's own deck
     channel_figures = run(assemble(CHANNEL_AC, header, netlist), folder, "channel_ac", None)
@@ -236,12 +317,12 @@ def main():
     print(f"nulling_offset_uv = {blocks.nulling_offset * 1e6:.3f}")
     print(f"ctaz_residual_uv = {ctaz * 1e6:.3f}")
     print(f"residual_offset_uv = {residual:.2f}")
-    print(f"phi1_bandwidth_khz = {phi1_bandwidth / 1e3:.3f}")
-    print(f"phi2_bandwidth_khz = {phi2_bandwidth / 1e3:.3f}")
-    print(f"folding_factor = {channel.folding_factor(phi1_bandwidth, phi2_bandwidth):.4f}")
-    print(f"nulling_white_nv = {math.sqrt(nulling_white) * 1e9:.2f}")
+    print(f"phi1_bandwidth_khz = {noise.folding.phi1_bandwidth / 1e3:.3f}")
+    print(f"phi2_bandwidth_khz = {noise.folding.phi2_bandwidth / 1e3:.3f}")
+    print(f"folding_factor = {noise.folding_factor:.4f}")
+    print(f"nulling_white_nv = {math.sqrt(noise.nulling_white) * 1e9:.2f}")
     print(f"input_noise_nv = {channel.average_density(parts.frequency, total) * 1e9:.2f}")
-    for name in ("resistors", "main", "nulling", "second_stage", "tap", "strings"):
+    for name in ("resistors", "main", "nulling", "holds", "second_stage", "tap", "strings"):
         share = channel.average_density(parts.frequency, getattr(parts, name)) * 1e9
         print(f"input_noise_{name}_nv = {share:.2f}")
 

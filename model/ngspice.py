@@ -40,7 +40,11 @@ def inline(path, root=ROOT, title=True):
     for line in lines[1:] if title else lines:
         match = INCLUDE.match(line)
         if match and not Path(match.group(1)).is_absolute():
-            text += inline(root / match.group(1), root, title=False)
+            # project-relative, or relative to the deck's own folder
+            target = root / match.group(1)
+            if not target.is_file():
+                target = path.parent / match.group(1)
+            text += inline(target, root, title=False)
         else:
             text.append(line)
     return text
@@ -143,3 +147,49 @@ def read_spectrum(path, name):
     if np.any(density < 0):
         raise SimulationError(f"{path}: negative noise density")
     return table["frequency"], density
+
+
+def read_raw(path):
+    """Vectors of a real ASCII raw file that ngspice's write left, as (name, values) pairs.
+
+    Names may repeat: the kit's resistor model names some noise parts alike.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        if line in ("Variables:", "Values:"):
+            header[line] = number
+        elif ":" in line and "Variables:" not in header:
+            key, _, value = line.partition(":")
+            header[key.strip()] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        names_at, values_at = header["Variables:"], header["Values:"]
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: not an ASCII raw file") from None
+    if header.get("Flags") != "real":
+        raise SimulationError(f"{path}: flags '{header.get('Flags')}', only real data is read")
+
+    names = []
+    for line in lines[names_at + 1:names_at + 1 + count]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise SimulationError(f"{path}: garbled variable line '{line.strip()}'")
+        names.append(fields[1])
+
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if points < 2 or len(tokens) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(tokens)} values for {points} points of {count}")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise SimulationError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise SimulationError(f"{path}: point numbers out of order")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: NaN or infinite value")
+    return [(name, table[:, index + 1]) for index, name in enumerate(names)]

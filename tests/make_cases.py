@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 CASES = Path(__file__).parent / "cases"
+NOISE = CASES / "noise"
 HEADER = "# written by tests/make_cases.py"
 
 PERIOD = 70e-6
@@ -245,6 +246,12 @@ def model_cases():
     phasor_table(MODEL / "string.txt", frequency, {"z": parts["string"] * one})
     phasor_table(MODEL / "tap.txt", frequency, {"z": parts["tap"] * one})
 
+    # loop benches' return ratios, negative feedback positive at DC
+    loop = 5000 / (1 + 1j * frequency / 3.0)
+    phasor_table(MODEL / "autozero_loop.txt", frequency, {"loop": loop})
+    phasor_table(MODEL / "nulling_loop.txt", frequency, {"loop": loop / 2})
+    phasor_table(MODEL / "nulling_loop_positive.txt", frequency, {"loop": -loop / 2})
+
     # garbled copies of the first stage
     good = MODEL / "first_stage.txt"
     edited(good, MODEL / "first_stage_garbled.txt", 40, "1.0e+01 1.0 0.0 garbage")
@@ -258,14 +265,54 @@ def model_cases():
                  {"in": one, "fb": fb, "out": -main * fb})
 
 
+# ----------------------------------------------------------------------------
+#  Frozen noise spectra
+# ----------------------------------------------------------------------------
+# Output densities of each device at three points, with a gain of 10 from
+# the input.  Powers: nulling 25e-14 (two devices), R1 4e-14, main 1e-14,
+# strings 2e-14, bench 1e-14.  The _sid and _nr1_end vectors are parts under
+# a device's name, and the kit's resistor model repeats such names.
+NOISE_NAMES = ["frequency", "inoise_spectrum", "onoise_spectrum",
+               "onoise_n.xchan.xnull.x1.nsg13_hv_nmos", "onoise_n.xchan.xnull.x1.nsg13_hv_nmos_sid",
+               "onoise_n.xchan.xnull.x2.nsg13_hv_pmos", "onoise_r.xchan.xfb.xr1.r",
+               "onoise_r.xchan.xfb.xr1.r_nr1_end", "onoise_r.xchan.xfb.xr1.r_nr1_end",
+               "onoise_n.xchan.xmain.x1.m", "onoise_d.xact.d1", "onoise_d.xblind.d1", "onoise_rclk"]
+NOISE_OUTPUT = math.sqrt(33e-14)
+
+
+def raw(path, rows, names=NOISE_NAMES, flags="real"):
+    lines = ["Title: * frozen spectra test case", "Plotname: Noise Spectral Density Curves",
+             f"Flags: {flags}", f"No. Variables: {len(names)}", f"No. Points: {len(rows)}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_cases():
+    rows = [[frequency, NOISE_OUTPUT / 10, NOISE_OUTPUT, 3e-7, 9.0, 4e-7, 2e-7, 5.0, 6.0,
+             1e-7, 1e-7, 1e-7, 1e-7] for frequency in (1.0, 10.0, 100.0)]
+    raw(NOISE / "frozen_spectra.raw", rows)
+    raw(NOISE / "frozen_spectra_short.raw", rows[:2] + [rows[2][:-1]])
+    raw(NOISE / "frozen_spectra_complex.raw", rows, flags="complex")
+    good = (NOISE / "frozen_spectra.raw").read_text()
+    (NOISE / "frozen_spectra_garbled.raw").write_text(
+        good.replace("4.000000000000000e-07", "4.00000000000000e-O7", 1))
+
+
 if __name__ == "__main__":
     CASES.mkdir(exist_ok=True)
     MODEL.mkdir(exist_ok=True)
+    NOISE.mkdir(exist_ok=True)
 
     # stale cases
-    for stale in [*CASES.glob("*.txt"), *MODEL.glob("*.txt")]:
+    for stale in [*CASES.glob("*.txt"), *MODEL.glob("*.txt"), *NOISE.glob("*.raw")]:
         stale.unlink()
 
     sine_cases()
     sweep_cases()
     model_cases()
+    noise_cases()

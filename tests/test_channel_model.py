@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model import channel
-from model.model_bench import read_blocks
+from model.model_bench import loop_folding, read_blocks, read_loops
 from model.ngspice import SimulationError, check_log, read_phasors
 
 CASES = Path(__file__).parent / "cases"
@@ -247,10 +247,79 @@ def test_noise_bandwidth_of_one_pole():
     assert channel.noise_bandwidth(frequency, transfer) == pytest.approx(math.pi / 2 * 1e3, rel=0.01)
 
 
+def folding(phi1, phi2, density=1.0, main=1.0):
+    return channel.Folding(phi1_bandwidth=phi1, phi2_bandwidth=phi2, nulling_phi1=density,
+                           nulling_phi2=density, main_phi2=main)
+
+
 def test_folding_factor_reproduces_the_frozen_bound():
     clock = 14.28e3
-    assert channel.folding_factor(clock / 2, clock, clock) == pytest.approx(math.sqrt(2), rel=1e-12)
-    assert channel.folding_factor(0.0, 0.0, clock) == pytest.approx(math.sqrt(0.5), rel=1e-12)
+    assert channel.folding_factor(folding(clock / 2, clock), 1.0, clock) == pytest.approx(
+        math.sqrt(2), rel=1e-12)
+    assert channel.folding_factor(folding(0.0, 0.0), 1.0, clock) == pytest.approx(
+        math.sqrt(0.5), rel=1e-12)
+
+
+def test_folding_factor_weighs_each_loop_by_its_own_density():
+    clock = 14.28e3
+    phi1_only = channel.Folding(phi1_bandwidth=clock / 4, phi2_bandwidth=clock, nulling_phi1=2.0,
+                                nulling_phi2=0.0, main_phi2=0.0)
+    phi2_only = channel.Folding(phi1_bandwidth=clock / 4, phi2_bandwidth=clock, nulling_phi1=0.0,
+                                nulling_phi2=2.0, main_phi2=0.0)
+    assert channel.folding_factor(phi1_only, 1.0, clock) == pytest.approx(math.sqrt(1.5), rel=1e-12)
+    assert channel.folding_factor(phi2_only, 1.0, clock) == pytest.approx(math.sqrt(1.5), rel=1e-12)
+    assert channel.folding_factor(phi1_only, 2.0, clock) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_folding_density_of_a_flat_density_is_that_density():
+    frequency = 10 ** np.arange(-1, 7.0001, 0.05)
+    transfer = 1 / (1 + 1j * frequency / 2e4)
+    assert channel.folding_density(frequency, np.full(frequency.shape, 3e-15), frequency, transfer,
+                                   2e6) == pytest.approx(3e-15, rel=1e-9)
+
+
+def test_folding_density_keeps_flicker_above_half_the_clock():
+    frequency = 10 ** np.arange(-1, 7.0001, 0.01)
+    transfer = np.where(frequency <= 1e5, 1.0, 0.0)
+    density = 1e-15 * (1 + 2e4 / frequency)
+    weighted = channel.folding_density(frequency, density, frequency, transfer, 1e6, 14.28e3)
+    expected = 1e-15 * (1 + 2e4 * math.log(1e5 / 7.14e3) / (1e5 - 7.14e3))
+    assert weighted == pytest.approx(expected, rel=0.01)
+    # what lies above top or below half the clock carries no weight
+    spike = np.where((frequency > 2e6) | (frequency < 5e3), 1e-9, density)
+    assert channel.folding_density(frequency, spike, frequency, transfer, 1e6, 14.28e3) == (
+        pytest.approx(expected, rel=0.01))
+
+
+def test_folding_density_fails_past_its_grid():
+    frequency = 10 ** np.arange(-1, 5.0001, 0.05)
+    with pytest.raises(channel.ModelError):
+        channel.folding_density(frequency, np.ones(frequency.shape), frequency,
+                                np.ones(frequency.shape), 1e6)
+
+
+def test_unity_frequency_of_a_falling_loop():
+    frequency = 10 ** np.arange(0, 6.0001, 0.01)
+    loop = 1e4 / (1 + 1j * frequency)
+    assert channel.unity_frequency(frequency, loop) == pytest.approx(1e4, rel=0.03)
+    with pytest.raises(channel.ModelError):
+        channel.unity_frequency(frequency, np.full(frequency.shape, 0.5))
+
+
+def test_noise_bandwidth_stops_at_top():
+    frequency = np.linspace(0, 1e8, 2_000_001)
+    transfer = np.full(frequency.shape, 0.1)
+    assert channel.noise_bandwidth(frequency, transfer, 1e6) == pytest.approx(1e4, rel=1e-4)
+
+
+def test_hold_ktc_of_the_four_holds():
+    ktc = 1.380649e-23 * 300.15 / 2.5e-12
+    density = channel.hold_density(0.0, 27.0, 50.0, 25.0, 2.5e-12, 14.28e3)
+    # nulling holds a whole period, main holds half a period
+    expected = 2 * 2 * ktc / 25.0 ** 2 / 14.28e3 + 2 * 2 * 0.25 * ktc / 50.0 ** 2 / 14.28e3
+    assert density == pytest.approx(expected, rel=1e-12)
+    swapped = channel.hold_density(0.0, 27.0, 25.0, 50.0, 2.5e-12, 14.28e3)
+    assert swapped < density
 
 
 def test_correlated_residue_of_a_slow_noise():
@@ -291,12 +360,47 @@ def test_input_noise_folds_the_nulling_amplifier():
     frequency = 10 ** np.arange(-1, 7.0001, 0.05)
     white = np.full(frequency.shape, 1e-15)
     clock = 14.28e3
-    parts = channel.input_noise(frequency, IDEAL, 27.0, white, white, 2e4, 3e4, -100.0,
+    loops = folding(2e4, 3e4, 1e-15, 1e-15)
+    parts = channel.input_noise(frequency, IDEAL, 27.0, white, white, loops, (50.0, 50.0), -100.0,
                                 0 * white, 0 * white, 0 * white, clock)
     noise_gain = (101 / 100) ** 2
     low = frequency < 1
-    folded = 1e-15 * noise_gain * channel.folding_factor(2e4, 3e4, clock) ** 2
+    folded = 1e-15 * noise_gain * channel.folding_factor(loops, 1e-15, clock) ** 2
     assert np.allclose(parts.nulling[low], folded, rtol=1e-4)
     assert np.allclose(parts.main[low], 1e-15 * noise_gain * (0.5 + 3e4 / (2 * clock)), rtol=1e-4)
+    assert np.allclose(parts.holds[low], noise_gain * channel.hold_density(
+        0.0, 27.0, 50.0, 50.0, clock=clock), rtol=1e-4)
     assert parts.resistors[0] == pytest.approx(
         4 * 1.380649e-23 * 300.15 * (500e3 + 500e3 ** 2 / 50e6), rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
+#  Loop benches
+# ----------------------------------------------------------------------------
+
+def test_loop_tables_give_the_noise_bandwidths(tmp_path):
+    for name in ("autozero_loop", "nulling_loop"):
+        (tmp_path / f"{name}.txt").write_text((MODEL / f"{name}.txt").read_text())
+    loops = read_loops(tmp_path)
+    assert abs(loops.phi1[0]) == pytest.approx(5000, rel=1e-3)
+    assert abs(loops.phi2[0]) == pytest.approx(2500, rel=1e-3)
+    grid = 10 ** np.arange(-1, 7.0001, 0.05)
+    white = np.full(grid.shape, 1e-15)
+    folding = loop_folding(grid, white, white, loops)
+    # one pole at 3 Hz times 5000 and 2500: closed loops of 15 and 7.5 kHz
+    assert folding.phi1_bandwidth == pytest.approx(math.pi / 2 * 15e3, rel=0.03)
+    assert folding.phi2_bandwidth == pytest.approx(math.pi / 2 * 7.5e3, rel=0.03)
+    assert folding.nulling_phi2 == pytest.approx(1e-15, rel=1e-9)
+
+
+def test_positive_loop_fails(tmp_path):
+    (tmp_path / "autozero_loop.txt").write_text((MODEL / "autozero_loop.txt").read_text())
+    (tmp_path / "nulling_loop.txt").write_text((MODEL / "nulling_loop_positive.txt").read_text())
+    with pytest.raises(channel.ModelError):
+        read_loops(tmp_path)
+
+
+def test_missing_loop_table_fails(tmp_path):
+    (tmp_path / "autozero_loop.txt").write_text((MODEL / "autozero_loop.txt").read_text())
+    with pytest.raises(SimulationError):
+        read_loops(tmp_path)
