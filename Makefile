@@ -43,6 +43,7 @@ RUN_NAME ?= CI run of $(shell git describe --always)
 results:
 	$(PYTHON) -m model.characteristics signoff/readout.toml $(RUN) doc/characteristics.rst \
 	  "$(RUN_NAME)" README.md
+	$(PYTHON) -m model.noise_table $(RUN) doc/noise_estimate.rst "$(RUN_NAME)"
 
 plots:
 	$(PYTHON) doc/plot_datasheet.py $(RUN) doc "$(RUN_NAME)"

@@ -34,6 +34,9 @@ PARTS = {
     "strings": ("xact",),
     "blind_string": ("xblind",),
 }
+PRINTED = ("nulling", "resistors", "main", "holds", "dac", "second_stage", "strings", "other")
+MODEL_PARTS = {"nulling": "nulling", "resistors": "resistors", "main": "main", "holds": "holds",
+               "dac": "tap", "second_stage": "second_stage", "strings": "strings"}
 PREFIX = "onoise_"
 SUM_TOLERANCE = 0.01               # device powers against the total, at every point
 
@@ -162,11 +165,13 @@ def main():
     print(f"phi2_bandwidth_khz = {noise.folding.phi2_bandwidth / 1e3:.3f}")
     print(f"nulling_white_nv = {math.sqrt(white) * 1e9:.2f}")
     print(f"nulling_transfer = {transfer:.4f}")
-    for name in ("nulling", "resistors", "main", "holds", "dac", "second_stage", "strings",
-                 "other"):
+    for name in PRINTED:
         if name in frozen:
             print(f"frozen_{name}_nv = {average_nv(frequency, frozen[name]):.2f}")
         print(f"noise_{name}_nv = {average_nv(frequency, parts[name]):.2f}")
+        if name in MODEL_PARTS:
+            model_part = getattr(noise.parts, MODEL_PARTS[name])
+            print(f"model_{name}_nv = {average_nv(noise.parts.frequency, model_part):.2f}")
 
 
 if __name__ == "__main__":

@@ -298,6 +298,25 @@ def noise_cases():
     raw(NOISE / "frozen_spectra.raw", rows)
     raw(NOISE / "frozen_spectra_short.raw", rows[:2] + [rows[2][:-1]])
     raw(NOISE / "frozen_spectra_complex.raw", rows, flags="complex")
+    # noise bench logs: every figure of a corner is its index plus 1, 2 or 3
+    names = ["noise_nv", "model_noise_nv", "model_ratio", "frozen_noise_nv", "folding_factor",
+             "phi1_bandwidth_khz", "phi2_bandwidth_khz", "nulling_white_nv"]
+    for part in ("nulling", "resistors", "main", "dac", "second_stage", "strings", "other"):
+        names += [f"frozen_{part}_nv", f"noise_{part}_nv"]
+        if part != "other":
+            names.append(f"model_{part}_nv")
+    names += ["noise_holds_nv", "model_holds_nv"]
+    for offset, corner in enumerate(("typical", "slow", "fast"), start=1):
+        folder = NOISE / "run" / "spec" / "noise" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = ["noise bench log"] + [f"{name} = {index + offset}" for index, name in enumerate(names)]
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+    garbled = NOISE / "garbled_run" / "spec" / "noise"
+    for corner in ("typical", "slow", "fast"):
+        (garbled / corner).mkdir(parents=True, exist_ok=True)
+        text = (NOISE / "run" / "spec" / "noise" / corner / "command.log").read_text()
+        (garbled / corner / "command.log").write_text(text.replace("folding_factor = 6", "folding_factor = 6x"))
+
     good = (NOISE / "frozen_spectra.raw").read_text()
     (NOISE / "frozen_spectra_garbled.raw").write_text(
         good.replace("4.000000000000000e-07", "4.00000000000000e-O7", 1))
@@ -309,7 +328,8 @@ if __name__ == "__main__":
     NOISE.mkdir(exist_ok=True)
 
     # stale cases
-    for stale in [*CASES.glob("*.txt"), *MODEL.glob("*.txt"), *NOISE.glob("*.raw")]:
+    for stale in [*CASES.glob("*.txt"), *MODEL.glob("*.txt"), *NOISE.glob("*.raw"),
+                  *NOISE.glob("*run/spec/noise/*/command.log")]:
         stale.unlink()
 
     sine_cases()

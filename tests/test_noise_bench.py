@@ -8,8 +8,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model import channel, noise_bench
+from model import channel, noise_bench, noise_table
 from model.ngspice import SimulationError, read_raw
+from model.run_values import RunFolderError
 
 NOISE = Path(__file__).parent / "cases" / "noise"
 
@@ -130,3 +131,36 @@ def test_holds_add_their_kt_over_c():
     ktc = 1.380649e-23 * 300.15 / 2.5e-12
     low = 2 * ktc / 50 ** 2 * 2 / 14.28e3 + 2 * ktc / 50 ** 2 * 2 * 0.25 / 14.28e3
     assert parts["holds"][0] == pytest.approx(low * (101 / 100) ** 2, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+#  Datasheet table
+# ----------------------------------------------------------------------------
+
+def test_noise_table_puts_each_corner_in_its_column():
+    figures = noise_table.corner_figures(NOISE / "run")
+    assert figures["typical"]["noise_nv"] == 1.0
+    assert figures["fast"]["folding_factor"] == 7.0
+    text = noise_table.table(figures, "test run")
+    folding = text[text.index("   * - Folding factor on that floor"):].splitlines()[1:4]
+    assert folding == ["     - 5.000", "     - 6.000", "     - 7.000"]
+    total = text[text.index("   * - Total"):].splitlines()[1:4]
+    assert total == ["     - 4.000", "     - 1.000", "     - 2.000"]
+
+
+def test_noise_table_fails_on_a_garbled_log():
+    with pytest.raises(RunFolderError):
+        noise_table.corner_figures(NOISE / "garbled_run")
+
+
+def test_noise_table_fails_without_a_corner(tmp_path):
+    (tmp_path / "spec" / "noise" / "typical").mkdir(parents=True)
+    with pytest.raises(RunFolderError):
+        noise_table.corner_figures(tmp_path)
+
+
+def test_noise_table_fails_on_a_missing_figure():
+    figures = noise_table.corner_figures(NOISE / "run")
+    del figures["slow"]["noise_nv"]
+    with pytest.raises(RunFolderError):
+        noise_table.table(figures, "test run")
