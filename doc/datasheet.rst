@@ -177,19 +177,37 @@ model. The noise figure is a .noise estimate (section 6).
 6. Noise estimate
 =================
 
-ngspice has no periodic noise analysis, so the noise figure is a .noise
-estimate in the frozen amplify phase (phi2), with AZP and AZN held at their
-phi1 values through noiseless resistors. The estimate applies a folding
-factor of sqrt(2) to the whole spectrum. The average is the integrated input
-noise from 1 Hz to 1 kHz divided by the square root of the bandwidth.
+ngspice has no periodic noise analysis, so the noise figure is an estimate
+built on a .noise run in the frozen amplify phase (phi2), with AZP and AZN
+held at their phi1 values through noiseless resistors. The noise bench
+(model/noise_bench.py) splits that run by device, refers each part to the
+input and treats it as the clocked channel passes it.
 
-The channel model of section 10 folds the sampled noise from the simulated
-loop bandwidths instead. The phi1 loop's noise bandwidth is 23 to 31 kHz,
-above half the clock frequency, so the nulling amplifier's white noise is
-folded by 2.18 to 2.52 and not by sqrt(2). The model's total is nonetheless
-below the frozen estimate, because the frozen analysis keeps the nulling
-amplifier's flicker noise in full, which the autozero removes, and scales R1
-and the main amplifier too.
+- The nulling amplifier's part is split into its white floor and the flicker
+  above it. The floor is multiplied by F^2, where F is the folding factor
+  that the channel model derives at the same corner (section 10) from the
+  noise bandwidths of the phi1 and phi2 loops. The flicker is multiplied by
+  the residue that the correlated sample leaves, 4 sin^2(pi f T/sqrt(6)).
+- The main amplifier's noise is nulled in the frozen phi2, so its part is
+  replaced by the model's, the white noise that passes in phi1 with the held
+  phi2 correction and the flicker residue.
+- The kT/C of the four 2.5 pF holds is added, over each amplifier's alpha.
+- R1 and R2, the strings, the DAC, the second stage and every other device
+  pass as the frozen run gives them.
+
+The loop bandwidths are taken from the two loop benches at the corner
+(loop_autozero and loop_nulling), each integrated up to 100 times its
+unity-gain frequency. The white floor is the least density of the nulling
+amplifier alone between 1 kHz and 1 MHz (benches/model/blocks_noise.sp),
+carried to the channel input by the ratio of its part in the frozen run to
+its own density. Each sample holds the floor together with the flicker that
+the loop passes above half the clock frequency, so the factor weighs each
+loop's term by the mean density there. The average is the input noise from
+1 Hz to 1 kHz divided by the square root of the bandwidth. The noise row is
+judged on the estimate at typical, and the project's rows hold it at slow
+and fast too and keep the model within a quarter of it at every corner.
+
+.. include:: noise_estimate.rst
 
 7. Typical curves
 =================
