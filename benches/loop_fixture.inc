@@ -35,24 +35,26 @@ Razn  azn_source azn 1T noisy=0
 * ----------------------------------------------------------------------------
 *  First stage with its loops brought out
 * ----------------------------------------------------------------------------
-* The channel of cells/readout.spice without the trim comparator, whose bias
-* output ends in a diode load.  fb_gate carries the inverting gates of both
-* amplifiers, auxp_gate the main amplifier's aux gate and auxp_drive the
-* nulling amplifier's AUXP hold.  A loop bench ties one pair and breaks the
-* other.
+* The channel of cells/readout.spice without the trim comparator.  fb_gate
+* carries the inverting gates of both amplifiers, auxp_gate the main
+* amplifier's aux gate and auxp_drive the nulling amplifier's AUXP hold.
+* gate2 is the second stage's inverting gate and sum2 its summing node.  A
+* loop bench breaks one of these pairs and ties the others.  ib_cmp is the
+* bias block's comparator output and cmp_diode a diode of the comparator's
+* bias size, which a bench ties to ib_cmp unless it places the comparator.
 * Vos inserts a main-amplifier offset of vos_mv (0 unless a run sets it), so
 * the nulling loop can be judged at the ends of its correction range.
 .param vos_mv = 0
 
 .subckt first_stage vdd vddd vss act blind out vmid vref nclk rst_n null freeze
 + code0 code1 code2 code3 code4 code5 code6 search azp azn
-+ out1 fb fb_gate auxp_drive auxp_gate
++ out1 fb fb_gate auxp_drive auxp_gate sum2 gate2 ib_cmp cmp_diode
 
 * bias and clock
 Xbias   vdd vss ib_main ib_null ib_stage2 ib_dac ib_cmp vaux bias
 Xclock  vdd vddd vss nclk freeze rst_n null phi1 phi1b phi2 phi2b rst sel_act sel_tap
 +       clock_phases
-XMcmp   ib_cmp ib_cmp vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u
+XMcmp   cmp_diode cmp_diode vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u
 
 * pedestal DAC in series with the blind input
 Xdac    vdd vddd vss blind tap vref code0 code1 code2 code3 code4 code5 code6
@@ -68,7 +70,7 @@ Xnull   vdd vss inp fb_gate auxp_drive auxn azp azn phi1 phi1b phi2 phi2b vaux i
 +       rst nulling_amp
 
 * second stage
-Xstage2 vdd vss out1 act vmid out ib_stage2 second_stage
+Xstage2 vdd vss out1 act vmid out ib_stage2 sum2 gate2 second_stage
 
 * wire loads
 Cw_act   act   vss 30f

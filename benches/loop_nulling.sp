@@ -23,7 +23,8 @@ Xcode   vddd 0 c0 c1 c2 c3 c4 c5 c6 search cmp_en strobe null freeze code_64
 *  First stage and loop break
 * ----------------------------------------------------------------------------
 Xstage  vdd vddd 0 act blind out vmid vref nclk rst_n null freeze c0 c1 c2 c3 c4 c5 c6
-+       search azp azn out1 fb fb auxp_drive auxp_gate first_stage
++       search azp azn out1 fb fb auxp_drive auxp_gate sum2 sum2 ib_cmp ib_cmp
++       first_stage
 
 * The driven side is a gate and nothing else, so a series voltage injection
 * gives the return ratio exactly and keeps the DC loop closed.

@@ -1,138 +1,146 @@
-second-stage loop gain, broken at the inverting input gate
-* ==========================================================================
-*  loop_stage2.sp          second-stage loop gain and phase margin
-* ==========================================================================
+loop_stage2: phase margin of the second-stage feedback loop, frozen phi2
+* ============================================================================
+*  loop_stage2.sp          second-stage loop, broken at the inverting gate
+* ============================================================================
+.include cells/readout.spice
+.include benches/fixture.inc
+.include benches/loop_fixture.inc
 
-.option method=gear reltol=1e-4
-
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 *  Sources
-* --------------------------------------------------------------------------
-Vsupply  vdd      0        {vdd}
-Vout1    out1_src 0        {vcm}
-Rout1    out1_src out1     1k
-Vact     act_src  0        {vcm}
-Ract     act_src  act      1k
-Vvmid    vmid_src 0        {vdd/2}
-Rvmid    vmid_src vmid     1k
-Vac      ac_src   0        dc 0 ac 1
+* ----------------------------------------------------------------------------
+Xpower  vdd vddd rst_n 0 power_up
+Xref    vmid vref 0 bench_references powerup=1
+Vclk    nclk_source 0 0
+Rclk    nclk_source nclk 200
+Xholds  azp azn 0 frozen_holds
 
-* --------------------------------------------------------------------------
-*  Loop with the sampling capacitor connected
-* --------------------------------------------------------------------------
-Iloaded  vdd ib_loaded 1u
-Xloaded  vdd 0 inp_loaded gate_loaded out_loaded ib_loaded stage2_amp
-Lloaded  inn_loaded gate_loaded 1T
-Cloaded  ac_src gate_loaded 1T
-Xr3_loaded   out1 inn_loaded inp_loaded out_loaded act vmid network
-Rsample  out_loaded sample 2k
-Xsample  sample vmid cap_cmim w=36.5u l=36.5u
+Xact    act   0 detector_string powerup=1
+Xblind  blind 0 detector_string powerup=1
+Xcode   vddd 0 c0 c1 c2 c3 c4 c5 c6 search cmp_en strobe null freeze code_64
 
-* --------------------------------------------------------------------------
-*  Loop with the output unloaded
-* --------------------------------------------------------------------------
-Iopen    vdd ib_open 1u
-Xopen    vdd 0 inp_open gate_open out_open ib_open stage2_amp
-Lopen    inn_open gate_open 1T
-Copen    ac_src gate_open 1T
-Xr3_open     out1 inn_open inp_open out_open act vmid network
+* ----------------------------------------------------------------------------
+*  Channel and loop break
+* ----------------------------------------------------------------------------
+* The trim comparator takes the bias block's output here, so the fixture's
+* stand-in diode is grounded.
+Xstage  vdd vddd 0 act blind out vmid vref nclk rst_n null freeze c0 c1 c2 c3 c4 c5 c6
++       search azp azn out1 fb fb auxp auxp sum2 gate2 ib_cmp 0 first_stage
+Xcmp    vdd vddd 0 out vmid cmp_en strobe cmp ib_cmp trim_comparator
 
-* --------------------------------------------------------------------------
-*  Closed stage for the operating point
-* --------------------------------------------------------------------------
-Iclosed  vdd ib_closed 1u
-Xclosed  vdd 0 out1 act vmid out_closed ib_closed second_stage
+* The driven side is the input pair's gate alone, so a series voltage
+* injection gives the return ratio and keeps the DC loop closed.
+Vinject gate2 sum2 dc 0 ac 1
 
-* --------------------------------------------------------------------------
-*  Feedback network, as in second_stage
-* --------------------------------------------------------------------------
-.subckt network in inn inp out ref vmid
-XR3     in     inn    0      rhigh  w=0.5u l=154.5u
-XC4     inn    out    cap_cmim w=73u l=73u
-XR4A    inn    na1    0      rhigh  w=0.5u l=154.5u
-XR4B    na1    na2    0      rhigh  w=0.5u l=154.5u
-XR4C    na2    na3    0      rhigh  w=0.5u l=154.5u
-XR4D    na3    na4    0      rhigh  w=0.5u l=154.5u
-XR4E    na4    na5    0      rhigh  w=0.5u l=154.5u
-XR4F    na5    na6    0      rhigh  w=0.5u l=154.5u
-XR4G    na6    na7    0      rhigh  w=0.5u l=154.5u
-XR4H    na7    na8    0      rhigh  w=0.5u l=154.5u
-XR4I    na8    na9    0      rhigh  w=0.5u l=154.5u
-XR4J    na9    na10   0      rhigh  w=0.5u l=154.5u
-XR4K    na10   na11   0      rhigh  w=0.5u l=154.5u
-XR4L    na11   na12   0      rhigh  w=0.5u l=154.5u
-XR4M    na12   na13   0      rhigh  w=0.5u l=154.5u
-XR4N    na13   na14   0      rhigh  w=0.5u l=154.5u
-XR4O    na14   na15   0      rhigh  w=0.5u l=154.5u
-XR4P    na15   na16   0      rhigh  w=0.5u l=154.5u
-XR4Q    na16   na17   0      rhigh  w=0.5u l=154.5u
-XR4R    na17   na18   0      rhigh  w=0.5u l=154.5u
-XR4S    na18   na19   0      rhigh  w=0.5u l=154.5u
-XR4T    na19   out    0      rhigh  w=0.5u l=154.5u
-XR3R    ref    inp    0      rhigh  w=0.5u l=154.5u
-XC4R    inp    vmid   cap_cmim w=73u l=73u
-XR4RA   inp    nb1    0      rhigh  w=0.5u l=154.5u
-XR4RB   nb1    nb2    0      rhigh  w=0.5u l=154.5u
-XR4RC   nb2    nb3    0      rhigh  w=0.5u l=154.5u
-XR4RD   nb3    nb4    0      rhigh  w=0.5u l=154.5u
-XR4RE   nb4    nb5    0      rhigh  w=0.5u l=154.5u
-XR4RF   nb5    nb6    0      rhigh  w=0.5u l=154.5u
-XR4RG   nb6    nb7    0      rhigh  w=0.5u l=154.5u
-XR4RH   nb7    nb8    0      rhigh  w=0.5u l=154.5u
-XR4RI   nb8    nb9    0      rhigh  w=0.5u l=154.5u
-XR4RJ   nb9    nb10   0      rhigh  w=0.5u l=154.5u
-XR4RK   nb10   nb11   0      rhigh  w=0.5u l=154.5u
-XR4RL   nb11   nb12   0      rhigh  w=0.5u l=154.5u
-XR4RM   nb12   nb13   0      rhigh  w=0.5u l=154.5u
-XR4RN   nb13   nb14   0      rhigh  w=0.5u l=154.5u
-XR4RO   nb14   nb15   0      rhigh  w=0.5u l=154.5u
-XR4RP   nb15   nb16   0      rhigh  w=0.5u l=154.5u
-XR4RQ   nb16   nb17   0      rhigh  w=0.5u l=154.5u
-XR4RR   nb17   nb18   0      rhigh  w=0.5u l=154.5u
-XR4RS   nb18   nb19   0      rhigh  w=0.5u l=154.5u
-XR4RT   nb19   vmid   0      rhigh  w=0.5u l=154.5u
-.ends network
+* ----------------------------------------------------------------------------
+*  Sampling load
+* ----------------------------------------------------------------------------
+* The load tracks OUT only while its clock is low, and the frozen phi2 point
+* holds NCLK high, so the load takes a clock of its own.  It is low through
+* the power-up and the first loop analysis and high for the second.  In the
+* channel the load tracks in phi1, but the second stage sees the first
+* stage's phase only through the source impedance of OUT1.
+Vsample sample_source 0 0
+Rsample sample_source sample_clock 200
+Xload   out vmid sample_clock 0 sampling_load
 
-.save v(inn_loaded) v(gate_loaded) v(inn_open) v(gate_open) v(out_loaded) v(out_open) v(out_closed) v(vmid)
+.include benches/phi2_point.inc
 
-* --------------------------------------------------------------------------
-*  Return ratio and margin
-* --------------------------------------------------------------------------
+* nodesets of this deck's hierarchy; phi2_point.inc gives the strings' and
+* its parameters
+.nodeset v(xstage.tap)={cm_start} v(xstage.inp)={cm_start} v(fb)={cm_start}
++ v(out1)={cm_start} v(xstage.vaux)={hold_start} v(auxp)={hold_start}
++ v(xstage.auxn)={hold_start} v(xstage.xnull.nout)={hold_start}
++ v(xstage.phi1)=0 v(xstage.phi1b)={high_start} v(xstage.phi2)={high_start}
++ v(xstage.phi2b)=0 v(xstage.xclock.frozen)=0
++ v(xstage.xclock.thawed)={high_start} v(xstage.xclock.keep)=0
+
+.save v(vdd) v(vddd) v(azp) v(azn) v(out) v(vmid) v(sum2) v(gate2)
+
+.option klu
+
 .control
-op
-let out_offset_mv = (v(out_closed) - v(vmid)) * 1e3
-echo "out_offset_mv = $&out_offset_mv"
-ac dec 40 1 100meg
 
-let ratio_loaded = v(inn_loaded) / v(gate_loaded)
-let ratio_open   = v(inn_open) / v(gate_open)
-let t_loaded     = -ratio_loaded
-let t_open       = -ratio_open
-let mag_loaded   = db(t_loaded)
-let mag_open     = db(t_open)
-let ph_loaded    = cph(t_loaded) * 180 / pi
-let ph_open      = cph(t_open) * 180 / pi
+* ----------------------------------------------------------------------------
+*  Bias current of the second stage
+* ----------------------------------------------------------------------------
+let stage2_bias = @n.xstage.xstage2.xamp.xnb.nsg13_hv_nmos[ids]*1e6
+echo "ib_stage2_ua = $&stage2_bias"
 
-* A positive real part at DC means the loop has no inversion and no margin
-if real(ratio_loaded[0]) < 0 & real(ratio_open[0]) < 0
-  meas ac ugf_loaded when mag_loaded = 0 cross = 1
-  meas ac ugf_open   when mag_open = 0 cross = 1
-  meas ac phase_loaded find ph_loaded at = ugf_loaded
-  meas ac phase_open   find ph_open at = ugf_open
-  let pm_loaded = 180 + phase_loaded
-  let pm_open   = 180 + phase_open
-  let pm        = min(pm_loaded, pm_open)
-  let dc_gain   = mag_open[0]
-  let ugf       = max(ugf_loaded, ugf_open)
-  echo "pm_deg = $&pm"
-  echo "pm_loaded_deg = $&pm_loaded"
-  echo "pm_unloaded_deg = $&pm_open"
-  echo "dc_gain_db = $&dc_gain"
-  echo "ugf_hz = $&ugf"
-  echo "ugf_loaded_hz = $&ugf_loaded"
+* ----------------------------------------------------------------------------
+*  Loop gain, sampling capacitor connected
+* ----------------------------------------------------------------------------
+ac dec 40 1m 100meg
+let loaded = -v(sum2)/v(gate2)
+let loaded_db = db(loaded)
+let loaded_phase = cph(loaded)*180/pi
+let loaded_real = real(loaded[0])
+meas ac ugf_loaded when loaded_db=0 fall=last
+meas ac phase_loaded find loaded_phase at=ugf_loaded
+let margin_loaded = 180 + phase_loaded
+
+* kept as variables, since the vectors stay behind in this plot
+set loaded_real   = $&loaded_real
+set margin_loaded = $&margin_loaded
+set ugf_loaded    = $&ugf_loaded
+
+* ----------------------------------------------------------------------------
+*  Loop gain, sampling capacitor in reset
+* ----------------------------------------------------------------------------
+* The operating point is solved afresh with the load's clock high, and as
+* for the phi2 point its pivot threshold is searched: at three crossings
+* with 1.6 V common mode the first threshold lost the supply here.
+alter vsample dc = $vddd_level
+set reset_error = 1
+foreach pivot 0.01 0.1 0.001
+  if $reset_error > 1e-3
+    option pivrel=$pivot
+    op
+    let point_error = abs(v(vdd) - $vdd_level)
+    set reset_error = $&point_error
+    echo "reset point with pivrel $pivot: supply error $reset_error V"
+  end
+end
+let reset_out_vmid = (v(out) - v(vmid))*1e3
+set reset_out_vmid = $&reset_out_vmid
+ac dec 40 1m 100meg
+let unloaded = -v(sum2)/v(gate2)
+let unloaded_db = db(unloaded)
+let unloaded_phase = cph(unloaded)*180/pi
+let unloaded_real = real(unloaded[0])
+let dc_db = unloaded_db[0]
+meas ac ugf_unloaded when unloaded_db=0 fall=last
+meas ac phase_unloaded find unloaded_phase at=ugf_unloaded
+let margin_unloaded = 180 + phase_unloaded
+
+let margin = margin_unloaded
+if $margin_loaded < margin_unloaded
+  let margin = $margin_loaded
+end
+let ugf = ugf_unloaded
+if $ugf_loaded > ugf_unloaded
+  let ugf = $ugf_loaded
+end
+echo "dc_gain_db = $&dc_db"
+echo "ugf_hz = $&ugf"
+echo "ugf_loaded_hz = $ugf_loaded"
+
+* The fallback operating point by transient starts the ramped supplies at
+* 0 V, so a point without the supply is no phi2 point at all.
+if $supply_error > 1e-3 | $reset_error > 1e-3
+  echo "no margin: the phi2 operating point was not found"
 else
-  echo "loop gain is positive at DC"
+  if abs($out_vmid) > 5 | abs($reset_out_vmid) > 5
+    echo "no margin: OUT is more than 5 mV from VMID in the phi2 operating point"
+  else
+    if $loaded_real > 0 & unloaded_real > 0
+      echo "pm_loaded_deg = $margin_loaded"
+      echo "pm_unloaded_deg = $&margin_unloaded"
+      echo "pm_deg = $&margin"
+    else
+      echo "no margin: the loop gain is positive at DC"
+    end
+  end
 end
 .endc
-
 .end

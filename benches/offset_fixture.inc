@@ -32,7 +32,7 @@ Xnull   vdd vss inp fb auxp auxn azp azn phi1 phi1b phi2 phi2b vaux ib_null rst
 +       nulling_amp
 
 * second stage
-Xstage2 vdd vss out1 act vmid out ib_stage2 second_stage
+Xstage2 vdd vss out1 act vmid out ib_stage2 sum2 sum2 second_stage
 
 * wire loads
 Cw_act   act   vss 30f

@@ -1,13 +1,14 @@
 * ============================================================================
 *  phi2_point.inc          power-up in phi1, then the frozen phi2 point
 * ============================================================================
-* The recipe of the frozen-phase benches (ac, noise, loop_main, loop_nulling).
-* A deck includes it after its sources and channel, then gives nodesets for
-* its own hierarchy from the parameters below, and runs its analysis in a
-* .control block of its own, which ngspice runs after this one.  The deck
-* needs the sources Xholds (frozen_holds) and Vclk, and the nodes vdd, vddd,
-* azp, azn, out and vmid.  After this block the variables supply_error (V)
-* and out_vmid (mV) and the vector out_vmid hold the phi2 point's checks.
+* The recipe of the frozen-phase benches (ac, noise, loop_main, loop_nulling,
+* loop_stage2).  A deck includes it after its sources and channel, then gives
+* nodesets for its own hierarchy from the parameters below, and runs its
+* analysis in a .control block of its own, which ngspice runs after this one.
+* The deck needs the sources Xholds (frozen_holds) and Vclk, and the nodes
+* vdd, vddd, azp, azn, out and vmid.  After this block the variables
+* supply_error (V) and out_vmid (mV) and the vector out_vmid hold the phi2
+* point's checks.
 *
 * The phi2 point is solved afresh, without the state of the power-up, and at
 * slow it converges only when started near the expected levels.  The freeze

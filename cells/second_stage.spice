@@ -59,9 +59,11 @@ XCO    out    vss    cap_cmim     w=52u  l=52u                                  
 * --------------------------------------------------------------------------
 *  Gain-of-20 difference stage
 * --------------------------------------------------------------------------
-.subckt second_stage vdd vss in ref vmid out ib
+* The summing node inn and the amplifier's inverting gate are separate ports,
+* joined by the level above, so that a loop bench can break the loop there.
+.subckt second_stage vdd vss in ref vmid out ib inn gate
 
-XAMP   vdd    vss    inp    inn    out    ib     stage2_amp                                  $ class-AB output for the 2 pF load
+XAMP   vdd    vss    inp    gate   out    ib     stage2_amp                                  $ class-AB output for the 2 pF load
 
 * inverting side
 XR3    in     inn    vss    rhigh        w=0.5u l=154.5u                                     $ R3 = 500 k, same unit as R4

@@ -35,7 +35,7 @@ Cw_out1 out1 0 20f
 * ----------------------------------------------------------------------------
 Vin2    in2   cm  dc 0 ac 0
 Vref2   ref2  cm  dc 0 ac 0
-Xstage2 vdd 0 in2 ref2 vmid out2 ib_stage2 second_stage
+Xstage2 vdd 0 in2 ref2 vmid out2 ib_stage2 sum2 sum2 second_stage
 Cw_out2 out2 0 30f
 
 * ----------------------------------------------------------------------------
@@ -70,7 +70,7 @@ Xstring sink 0 detector_string
 Istring 0 sink dc 0 ac 0
 
 .save v(act) v(fb) v(out1) v(tap) v(auxp) v(vaux) i(vact) v(in2) v(ref2) v(out2)
-+ v(xstage2.inn) v(xstage2.inp) i(vin2) i(vref2) v(vmid) v(null_inp) v(null_out)
++ v(sum2) v(xstage2.inp) i(vin2) i(vref2) v(vmid) v(null_inp) v(null_out)
 + v(azp) v(azn) v(sink) v(cm) v(vdd) v(tap_inp)
 
 .option klu
@@ -161,8 +161,8 @@ alter @vin2[acmag] = 1
 ac dec 20 0.1 100meg
 let in_re = real(v(in2))
 let in_im = imag(v(in2))
-let inn_re = real(v(xstage2.inn))
-let inn_im = imag(v(xstage2.inn))
+let inn_re = real(v(sum2))
+let inn_im = imag(v(sum2))
 let inp_re = real(v(xstage2.inp))
 let inp_im = imag(v(xstage2.inp))
 let out_re = real(v(out2))

@@ -41,7 +41,7 @@ Xnull   vdd 0 null_inp cm null_out null_auxn azp azn 0 phi1b phi2 0 vaux ib_null
 *  Second stage
 * ----------------------------------------------------------------------------
 Vin2    in2   cm  dc 0 ac 1
-Xstage2 vdd 0 in2 cm vmid out2 ib_stage2 second_stage
+Xstage2 vdd 0 in2 cm vmid out2 ib_stage2 sum2 sum2 second_stage
 
 * ----------------------------------------------------------------------------
 *  Detector string

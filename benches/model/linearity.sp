@@ -30,7 +30,7 @@ Vr3     r3_end 0 {stage2_input}
 *  Second stage
 * ----------------------------------------------------------------------------
 Vin2    in2   cm  dc 0
-Xstage2 vdd 0 in2 cm vmid out2 ib_stage2 second_stage
+Xstage2 vdd 0 in2 cm vmid out2 ib_stage2 sum2 sum2 second_stage
 
 .option klu
 
