@@ -367,8 +367,11 @@ of its trial code, and a length of 71 periods. The flow constrains NCLK at
 70 us with a fifth of the period for each port's outside delay, so the setup
 slack is set by the half-period paths to the null controls. The flow's LVS
 target is not run, because on this platform it compares nothing (it writes
-"LVS not supported on this platform" and exits 0), and the flow's KLayout
-DRC is not run either.
+"LVS not supported on this platform" and exits 0). The routed block is
+filled with the kit's fill macros and checked by the kit's KLayout DRC with
+every rule group (main, density, extra and antenna rules), and its markers
+count in the flow's violations with the router's. The slack figures are
+extracted before the fill.
 
 10. Channel model
 =================

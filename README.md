@@ -91,8 +91,14 @@ a copy of the project, and each must make its check fail.
 | `cells/faults/r2_half_open.patch` | unit 50 of R2 ends on OUT1 instead of the next unit, so half of R2 is left open | gain (ac), which the model's gain follows |
 
 The flow's LVS target is not run, because on this platform it compares
-nothing (it writes "LVS not supported on this platform" and exits 0), and
-the flow's KLayout DRC is not run either.
+nothing (it writes "LVS not supported on this platform" and exits 0). Its
+own DRC target reads the platform's minimal deck, so `flow/run.sh` instead
+fills the routed GDS with the kit's fill macros and runs the kit's KLayout
+DRC (one thread) with every rule group: the main deck, density, the extra
+rules and the antenna deck. Its markers are added to the detailed router's
+markers and antenna nets in flow_violations. Without the fill, the block
+missed the kit's density minimums on nine layers (design notes 10.3). The
+slack figures are extracted before the fill.
 
 In the CI log, ac, loop_main, loop_nulling and loop_dacref carry signoff's
 note that an operating point converged only by ngspice's transient fallback.
@@ -134,12 +140,17 @@ netlist (capacitance only).
 
 The channel model (`model/channel.py`) takes R1 to R4, the amplifiers'
 open-loop gains and poles, alpha and the noise densities from block
-simulations at each corner (`benches/model/`), and its bench runs the gain
-row's own deck beside it. Its input noise is 180, 171 and 193 nV/rtHz
-averaged over 1 Hz to 1 kHz (model, sim cd058af), below the frozen .noise
-estimate, although it folds the nulling amplifier's white noise by 2.2 to
-2.5 and not by sqrt(2) (design notes 9.3). The model bench takes 30 to 50 s
-of CPU at each corner (sim cd058af). The planted fault `cells/faults/r2_half_open.patch`
+simulations at each corner (`benches/model/`), the two nulling loops'
+bandwidths from their loop benches, and its bench runs the gain row's own
+deck beside it. The noise row is judged on an estimate from the frozen
+.noise run split by device (`model/noise_bench.py`, datasheet section 6).
+The nulling amplifier's white floor is folded by the factor that the model
+derives at the same corner, its flicker takes the correlated-sample residue,
+the main amplifier's part and the holds' kT/C are the model's, and the
+other parts pass as the frozen run gives them. The project's rows hold the
+estimate to 450 nV/rtHz at every corner and the model's noise within a
+quarter of it.
+The planted fault `cells/faults/r2_half_open.patch`
 leaves half of R2 open; on a patched copy the gain fell to 60.09 dB at
 typical, in the model and on transistors, and the gain row failed there
 (`signoff sim` of the ac and model benches at typical).
@@ -173,7 +184,8 @@ Longer runs outside CI, whose results are committed:
 
 The trim logic can be run by hand, outside signoff: `make logic` runs the
 Icarus bench and reset test in `build/logic`, and `make flow` runs the
-OpenROAD flow in `build/flow` (about three minutes on one thread).
+OpenROAD flow in `build/flow` (about three and a half minutes on one thread,
+50 s of it the kit's DRC).
 
 ## Tools
 
@@ -181,7 +193,8 @@ The project needs ngspice 45 with the IHP SG13G2 PDK (`$PDK_ROOT`), Icarus
 Verilog with its ngspice VPI module, Magic with the PDK's technology files,
 OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) with OpenROAD,
 Yosys with its built-in read_slang and KLayout, Python 3 with NumPy and
-pytest (KLayout's Python module for the layout picture), and
+pytest (KLayout's Python module, under `PYTHON_EXE`, for the layout picture
+and the flow's DRC), and
 `signoff`, the project's sign-off command. signoff's last line is its verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
