@@ -19,7 +19,7 @@ CROSSING_TABLE   := doc/crossings.rst
 TRIM_PEDESTAL_MV := 5
 CROSSING_JOBS    ?= 3
 
-.PHONY: all layout picture results plots test signoff pending check typical logic flow crossings crossings-table hold_starts trim_offsets linearity trim-sweep clean
+.PHONY: all layout picture results plots test signoff pending check typical logic flow crossings crossings-table hold_starts trim_offsets correction_terms linearity trim-sweep clean
 .DELETE_ON_ERROR:
 
 
@@ -203,6 +203,38 @@ $(OFFSET_RUNS)/offset_%.log: | all
 	  --at pedestal_mv=$(OFFSET_PEDESTAL_MV) --at vos_mv=$(offset_mv) \
 	  --out $(OFFSET_RUNS)/offset_$* > $(OFFSET_RUNS)/offset_$*.summary 2>&1
 	cat $(OFFSET_RUNS)/offset_$*/spec/trim_offset/*/run.log > $@
+
+# ----------------------------------------------------------------------------
+#  Clocked against frozen correction
+# ----------------------------------------------------------------------------
+# The correction bench (clocked) and loop_nulling (frozen phi2) at the same
+# inserted main-amplifier offsets.  The runs go through a sub-make at -j3,
+# so at most three simulations run at once whatever -j is given here.  A run
+# that fails still leaves a log, and the page lists it as failed.
+TERM_RUNS  := build/correction_terms
+TERM_CASES := typical_m15 typical_m10 typical_m5 typical_0 typical_p5 typical_p10 \
+              typical_p15 slow_m15 slow_p15 fast_m15 fast_p15
+TERM_LOGS  := $(foreach kind,clocked frozen,$(TERM_CASES:%=$(TERM_RUNS)/$(kind)_%.log))
+TERM_BENCH_clocked := correction
+TERM_BENCH_frozen  := loop_nulling
+
+correction_terms: all
+	$(MAKE) -j3 doc/correction_terms.rst
+
+doc/correction_terms.rst: $(TERM_LOGS) model/correction_terms.py
+	$(PYTHON) -m model.correction_terms $(TERM_RUNS) $@ --command "make correction_terms"
+
+term_bench = $(TERM_BENCH_$(call part,1))
+term_mv    = $(subst m,-,$(subst p,,$(call part,3)))
+
+$(TERM_RUNS)/%.log: | all
+	rm -rf $(TERM_RUNS)/$*
+	mkdir -p $(TERM_RUNS)
+	git describe --always --dirty > $(TERM_RUNS)/$*.commit
+	-signoff sim signoff/readout.toml $(term_bench) --corner $(call part,2) -j 1 \
+	  --at vos_mv=$(term_mv) --out $(TERM_RUNS)/$* > $(TERM_RUNS)/$*.summary 2>&1
+	cat $(TERM_RUNS)/$*/spec/$(term_bench)/*/run.log > $@ 2>/dev/null \
+	  || echo "signoff left no run log" > $@
 
 # ----------------------------------------------------------------------------
 #  Model records
