@@ -13,7 +13,7 @@ part exists. The review of the first cut raised R13 to R23, and the review of
 the change for large-signal behaviour R24 to R28. A review of the null scheme
 that was then built (no clear of the holds at a search, the input on ACT
 until a code is valid), worked on the netlists with failing cases, raised
-N1 to N5. The last column names the bench, row or run that covers the case. Where that part is not built yet, the case is held
+N1 to N5. A review of the signed-off channel raised R29 to R35. The last column names the bench, row or run that covers the case. Where that part is not built yet, the case is held
 on the pending list (signoff/pending) until it is.
 
 2. Findings
@@ -307,6 +307,63 @@ The findings are listed in the following table.
      - As R28.
      - trim at +5 mV in the ten fixed-seed mismatch samples at typical
        (make -j2 trim_offsets, doc/trim_offsets.rst)
+   * - R29
+     - Every corner and crossing pairs VDDD 1.08 V with VDD 3.0 V, so the
+       level shifter's weakest pull-down (1.08 V of gate drive) never meets
+       its strongest pull-up (ss, -20 C, 3.6 V).
+     - major, not failing
+     - Not changed yet. The two supply crossings and a flip-delay bench
+       are not built.
+     - not covered yet (review_supply_crossings on the pending list)
+   * - R30
+     - The noise bench folded the whole frozen spectrum by sqrt(2), while
+       the model folds the nulling amplifier's white noise by about 2.3,
+       so the row's margin rested on an unstated basis.
+     - major, for the figure
+     - The frozen .noise run is split by device. The nulling amplifier's
+       white floor is folded by the model's factor at the corner and its
+       flicker takes the correlated-sample residue. The main amplifier
+       and the holds' kT/C are the model's, and the model takes its loop
+       bandwidths from the loop benches.
+     - noise (the estimate with the derived factor), noise_corners, and
+       noise_model_ratio at every corner (datasheet section 6)
+   * - R31
+     - The second-stage loop bench ran on ideal bias and input sources
+       with no comparator on OUT, but was reported as the channel.
+     - minor
+     - The bench takes its bias from the bias block and OUT1 from the main
+       amplifier, with the trim comparator and the sampling load on OUT.
+     - pm_stage2 at every corner
+   * - R32
+     - At slow, 4 of 15 mismatch draws of the idle deck stop in the
+       power-up at the top string diode, and the mismatch row runs at
+       typical only.
+     - major
+     - Not changed yet.
+     - not covered yet (review_slow_mismatch_power_up on the pending
+       list)
+   * - R33
+     - The routed trim logic was never checked by the kit's KLayout DRC.
+     - minor
+     - The flow fills the routed block with the kit's fill macros and runs
+       the kit's DRC with every rule group, and its markers count in the
+       flow's violations. Without the fill the block missed nine density
+       minimums.
+     - flow_violations
+   * - R34
+     - The frozen nulling loop divides a main-amplifier offset by 1,500 to
+       2,900, but the clocked channel divides +-15 mV by only 200 to 750.
+     - major, for the figure
+     - R34_FIX
+     - correction_factor_range at every corner, and the table of make
+       correction_terms (doc/correction_terms.rst)
+   * - R35
+     - In the drawn nulling amplifier the dummies on AZP, AZN and the sense
+       node carry 13 to 16 um2 of source junction with 150 to 172 um of
+       perimeter.
+     - minor, until explained
+     - Not examined yet.
+     - not covered yet (review_hold_node_diffusion on the pending list)
 
 
 
