@@ -180,6 +180,7 @@ Longer runs outside CI, whose results are committed:
 | `make -j2 trim_offsets` | trim (+5 mV) in the ten fixed-seed mismatch samples at typical, and with +-15 mV of main-amplifier offset inserted at every corner and +-2 mV at typical, three simulations at once | `doc/trim_offsets.rst` |
 | `make linearity` | the model's gain deviation over +-1 V of output at each corner, beside the slow sweep run of the last sign-off where there is one | `doc/linearity.rst` |
 | `make trim-sweep` | the DAC at every code with SEARCH low and high at each corner, and the model's trim residual | `doc/trim_sweep.rst` |
+| `make correction_terms` | correction and loop_nulling with the same main-amplifier offsets inserted (-15 to +15 mV at typical, +-15 mV at slow and fast), three at once | `doc/correction_terms.rst` |
 | `make picture` | the layout picture from the built GDS | `doc/nulling_amp_layout.png` |
 
 The trim logic can be run by hand, outside signoff: `make logic` runs the
@@ -240,7 +241,7 @@ runs to end were correction runs.
 | rtl/ | `trim_sar` and its d_cosim wrapper |
 | tb/ | Icarus bench and reset test of `trim_sar`, their run script and the planted logic fault |
 | flow/ | OpenROAD-flow-scripts settings, SDC, slack script and run script of `trim_sar` |
-| model/ | Python measurement code (sine fit, gain deviation, hold-start and trim-offset tables, flow figures, run cost, datasheet tables), the channel model, its bench and its records |
+| model/ | Python measurement code (sine fit, gain deviation, hold-start, trim-offset and correction tables, flow figures, run cost, datasheet and noise tables), the channel model, its bench, the noise bench and its records |
 | tests/ | pytest tests, with generated waveform cases in `tests/cases` |
 | signoff/ | sign-off configurations (channel and drawn nulling amplifier), the copied locked limits, pending list; `signoff/crossings/` holds the crossing corners and `signoff/offsets/` the trim runs on offset nulls and `signoff/records/` the model's records, which CI does not run |
 | doc/ | datasheet, design review, design notes, the generated crossing, hold-start, trim-offset, linearity, trim-sweep and characteristics tables, the plot scripts and the crossing table's generator |
