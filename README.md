@@ -240,7 +240,7 @@ runs to end were correction runs.
 | benches/ | ngspice decks, one for each locked row's bench, with the shared parts `fixture.inc`, `loop_fixture.inc`, `phi2_point.inc`, `trim_stimulus.inc`, `trim_measure.inc` and the generated `nulling_clock.inc`; `benches/model/` holds the model's block decks; `trim_offset.sp` and the generator of its bench copy of the top level (`make_offset_top.py`, written to `build/readout_offset.spice`) |
 | rtl/ | `trim_sar` and its d_cosim wrapper |
 | tb/ | Icarus bench and reset test of `trim_sar`, their run script and the planted logic fault |
-| flow/ | OpenROAD-flow-scripts settings, SDC, slack script and run script of `trim_sar` |
+| flow/ | OpenROAD-flow-scripts settings, SDC, slack script, the kit fill driver and run script of `trim_sar` |
 | model/ | Python measurement code (sine fit, gain deviation, hold-start, trim-offset and correction tables, flow figures, run cost, datasheet and noise tables), the channel model, its bench, the noise bench and its records |
 | tests/ | pytest tests, with generated waveform cases in `tests/cases` |
 | signoff/ | sign-off configurations (channel and drawn nulling amplifier), the copied locked limits, pending list; `signoff/crossings/` holds the crossing corners and `signoff/offsets/` the trim runs on offset nulls and `signoff/records/` the model's records, which CI does not run |
