@@ -83,12 +83,19 @@ set shield_gap     0.45
 set pad_size       0.4
 set hold_clearance 2.4
 
-# Below the holds of the switch row, nout keeps off the vdd track that runs
-# beside it to the spines, because the nulling output carries the charge of
-# its wiring from one phase into the next.
+# The nulling output carries the charge of its wiring from one phase into
+# the next, so its tracks are short and kept clear of their neighbours ("-"
+# is a free track).  Below the holds of the switch row, vaux stays between
+# the vss and vdd tracks.  nout runs under the inp track, which ends before
+# the nout switches, and three free tracks keep it off inn.
 array set track_order {
-    switches.diffusions {vaux vdd inp nout inn sense}
+    switches.diffusions {vaux vdd inp nout - - - inn sense}
+    mirrors.diffusions  {nout pout mira vdd diodea diodeb nmir vss}
 }
+
+# nout drops to the mirror row between the output cascodes, at the middle
+# of its terminals there, instead of running to a spine beside the rows.
+set local_spines {nout}
 
 # -----------------------------------------------------------------------------
 #  Drawing helpers
@@ -214,26 +221,39 @@ lappend pair_strips tail
 lappend pair_gates tail
 
 # The switch row is mirrored about the same axis, so phi1, phi1b, phi2 and
-# phi2b pass the switches of each pair of holds at the same lengths.
+# phi2b pass the switches of each pair of holds at the same lengths.  Both
+# nout switches sit on the right half, above the output cascodes, and both
+# vaux switches on the left.
 set switch_row [concat \
     [list [list XNR {vaux azp} rst vss]] \
     [hold_switch vaux azp phi1 phi1b 0] \
-    [list [list XNR {vaux auxp} rst vss]] \
-    [hold_switch nout auxp phi2 phi2b 0] \
+    [list [list XNR {vaux auxn} rst vss]] \
+    [hold_switch vaux auxn phi2 phi2b 0] \
     [hold_switch inn sense phi1 phi1b 0] \
     [hold_switch inp sense phi2 phi2b 1] \
-    [hold_switch vaux auxn phi2 phi2b 1] \
-    [list [list XNR {auxn vaux} rst vss mirror]] \
+    [hold_switch nout auxp phi2 phi2b 1] \
+    [list [list XNR {auxp vaux} rst vss mirror]] \
     [hold_switch nout azn phi1 phi1b 1] \
     [list [list XNR {azn vaux} rst vss mirror]]]
 
+# Each row: name, anchor, devices and, where given, the least height (um).
+# An empty anchor centres the row on the axis.  Otherwise the anchor gives
+# the device, or the first and last devices, centred on the axis, and may
+# add a net, to centre them under that net's outermost terminal in the rows
+# above.  The output cascodes end the mirror row, under the outer nout
+# switch.  The aux row keeps the height of the 4 um cascode that it held
+# before, because the diffusion tracks below it run to the right-hand spines
+# under azn only.  At the height of its own devices, azn had 0.5 fF less
+# wiring than azp.
 set rows [list \
     [list switches {} $switch_row] \
-    [list mirrors {} [list \
+    [list mirrors {4 5 nout} [list \
         {XPMA  {mira vdd}   diodea vdd} \
         {XPDIA {diodea vdd} diodea vdd} \
         {XPDIB {vdd diodeb} diodeb vdd} \
-        {XPMO  {vdd pout}   diodeb vdd}]] \
+        {XPMO  {vdd pout}   diodeb vdd} \
+        {XPMOC {pout nout}  casp   vdd} \
+        {XNMOC {nout nmir}  casl   vss}]] \
     [list pair 2 [list \
         {XPPCB  {casp vdd}      casp          vdd} \
         {XPTAIL {tail vdd tail} {pbias pbias} vdd} \
@@ -243,8 +263,7 @@ set rows [list \
         {XPCL   {casl vdd}      pbias         vdd}]] \
     [list aux 1 [list \
         {XPATAIL {atail vdd}         pbias     vdd} \
-        {XPAUX   {foldb atail folda} {azp azn} atail} \
-        {XPMOC   {nout pout}         casp      vdd}]] \
+        {XPAUX   {foldb atail folda} {azp azn} atail}] 5.18] \
     [list sinks {} [list \
         {XNREF  {ib vss}          ib       vss} \
         {XNPB   {pbias vss}       ib       vss} \
@@ -254,8 +273,7 @@ set rows [list \
         {XNSNK2 {foldb vss foldb} {ib ib}  vss} \
         {XNPCB  {vss casp}        ib       vss} \
         {XNCB   {vss casn}        casn     vss} \
-        {XNCL   {vss casl}        casl     vss} \
-        {XNMOC  {nmir nout}       casl     vss}]] \
+        {XNCL   {vss casl}        casl     vss}]] \
     [list output {} [list \
         {XNMA {mira vss mira} {mira mira} vss} \
         {XNMO {nmir vss nmir} {mira mira} vss}]]]
@@ -300,13 +318,16 @@ proc track_groups {channel nets side} {
             lappend others $net
         }
     }
-    if {$holds eq ""} {return [lmap net $nets {list $net}]}
     if {[info exists track_order($channel)]} {
-        if {[lsort $others] ne [lsort $track_order($channel)]} {
-            error "$channel: track order $track_order($channel) for nets $others"
+        set listed [expr {$holds eq "" ? $nets : $others}]
+        if {[lsort $listed] ne [lsort [lsearch -all -inline -not $track_order($channel) -]]} {
+            error "$channel: track order $track_order($channel) for nets $listed"
         }
         set others $track_order($channel)
+    } elseif {$holds eq ""} {
+        set others $nets
     }
+    if {$holds eq ""} {return [lmap net $others {list $net}]}
     set groups [lmap net $others {list $net}]
     if {$side eq "gates"} {return [concat $groups [list vss $holds]]}
     return [concat [list $holds vss] $groups]
@@ -321,7 +342,7 @@ proc track_groups {channel nets side} {
 # The middle two holds take their top plates down 13 um off centre, so that
 # the auxp and auxn tracks stop short of the sense switches, which run on
 # opposite phases.
-set cap_nets   {azp azp auxp auxp auxn auxn azn azn}
+set cap_nets   {azp azp auxn auxn auxp auxp azn azn}
 set drop_shift {0   0   0    -13  13   0    0   0}
 box values 0 0 0 0
 magic::gencell sg13g2::cap_cmim scratch w $cap_side l $cap_side
@@ -366,12 +387,12 @@ set y_cursor [expr {-$cap_half - 6.0}]
 set row_extent 0
 
 foreach row $rows {
-    lassign $row row_name anchor devices
+    lassign $row row_name anchor devices least_height
 
-    # horizontal placement, centred on the anchor device or on the row
+    # horizontal placement, centred on the anchor devices or on the row
     set x 0
     set placed {}
-    set height 0
+    set height [expr {$least_height eq "" ? 0 : $least_height}]
     foreach device $devices {
         lassign $device key strips gates bulk
         set cell [device_cell $key]
@@ -385,9 +406,23 @@ foreach row $rows {
     if {$anchor eq ""} {
         set shift [expr {-$row_width / 2.0}]
     } else {
-        lassign [lindex $placed $anchor] anchor_x anchor_device anchor_cell
-        set anchor_box [lindex $anchor_cell 1]
-        set shift [expr {-$anchor_x - ([lindex $anchor_box 2] - [lindex $anchor_box 0]) / 2.0}]
+        lassign $anchor first last net
+        if {$last eq ""} {set last $first}
+        lassign [lindex $placed $first] anchor_x
+        lassign [lindex $placed $last] last_x last_device last_cell
+        set last_box [lindex $last_cell 1]
+        set anchor_end [expr {$last_x + [lindex $last_box 2] - [lindex $last_box 0]}]
+        set centre 0
+        if {$net ne ""} {
+            foreach channel $channels {
+                if {![info exists channel_ends($channel)]} {continue}
+                foreach end $channel_ends($channel) {
+                    lassign $end name x
+                    if {$name eq $net && abs($x) > abs($centre)} {set centre $x}
+                }
+            }
+        }
+        set shift [expr {$centre - ($anchor_x + $anchor_end) / 2.0}]
     }
 
     # gate channel above the row, diffusion channel below it
@@ -414,7 +449,7 @@ foreach row $rows {
         tracks [list $gate_tracks $diff_tracks] {
         set index 0
         foreach group $tracks {
-            foreach net $group {
+            foreach net [lsearch -all -inline -not $group -] {
                 dict set track_y $channel $net [expr {$top - $track_pitch * (1 + $index)}]
             }
             if {[llength $group] > 1 || $group in $hold_nets} {
@@ -508,6 +543,14 @@ set right_count 0
 array set spine_x {}
 foreach net [lsort [array names uses]] {
     if {[llength $uses($net)] < 2 && $net ne "vss"} {continue}
+    if {$net in $local_spines} {
+        set xs {}
+        foreach end $channel_ends([lindex $uses($net) end]) {
+            if {[lindex $end 0] eq $net} {lappend xs [lindex $end 1]}
+        }
+        set spine_x($net) [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        continue
+    }
     set side [expr {$net in $left_spines ? -1 : 1}]
     if {$net in $hold_nets} {
         set spine_x($net) [expr {$side * $extent}]
