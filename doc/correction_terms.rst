@@ -2,7 +2,7 @@ Clocked correction of a main-amplifier offset
 =============================================
 
 This page is written by ``make correction_terms`` (model/correction_terms.py) from the
-runs of commit 52436a8, and is not edited by hand.
+runs of commit 7f5ba24, and is not edited by hand.
 
 1. Runs
 -------
@@ -22,33 +22,33 @@ offset over the remaining one.
 
 The table below gives the remaining input-referred offset of both
 benches. With 10 mV or more inserted the clocked channel divides the
-offset by 196 to 750 times, which is 1.9 to 18.6 times less than the
+offset by 566 to 1184 times, which is 1.5 to 6.3 times less than the
 frozen loop gain.
 
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
 | Corner  | Offset (mV) | Clocked residual (uV) | Clocked factor | Clocked (dB) | Frozen residual (uV) | Frozen loop gain (dB) | Frozen factor | Frozen over clocked |
 +=========+=============+=======================+================+==============+======================+=======================+===============+=====================+
-| typical | -15         | +50.17                | 299            | 49.5         | +2.80                | 68.21                 | 2574          | 8.6                 |
+| typical | -15         | +17.40                | 862            | 58.7         | +2.80                | 68.21                 | 2574          | 3.0                 |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
-| typical | -10         | +32.04                | 312            | 49.9         | +1.57                | 75.29                 | 5815          | 18.6                |
+| typical | -10         | +9.72                 | 1028           | 60.2         | +1.57                | 75.29                 | 5816          | 5.7                 |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
-| typical | -5          | +14.97                | 334            | 50.5         | +0.78                | 76.14                 | 6410          | 19.2                |
+| typical | -5          | +3.47                 | 1443           | 63.2         | +0.78                | 76.14                 | 6409          | 4.4                 |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
-| typical | 0           | -1.67                 | none           | none         | -0.02                | 75.35                 | 5855          | none                |
+| typical | 0           | -2.62                 | none           | none         | -0.02                | 75.35                 | 5855          | none                |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
-| typical | +5          | -18.60                | 269            | 48.6         | -0.93                | 74.09                 | 5067          | 18.8                |
+| typical | +5          | -9.16                 | 546            | 54.7         | failed               | failed                | failed        | failed              |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
-| typical | +10         | -35.74                | 280            | 48.9         | -2.02                | 71.96                 | 3962          | 14.2                |
+| typical | +10         | -15.86                | 630            | 56.0         | -2.02                | 71.96                 | 3962          | 6.3                 |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
-| typical | +15         | -53.60                | 280            | 48.9         | -3.70                | 65.37                 | 1855          | 6.6                 |
+| typical | +15         | -23.19                | 647            | 56.2         | -3.70                | 65.37                 | 1855          | 2.9                 |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
-| slow    | -15         | +75.50                | 199            | 46.0         | +3.45                | 67.64                 | 2410          | 12.1                |
+| slow    | -15         | +24.50                | 612            | 55.7         | +3.45                | 67.64                 | 2410          | 3.9                 |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
-| slow    | +15         | -76.54                | 196            | 45.8         | -3.21                | 66.91                 | 2215          | 11.3                |
+| slow    | +15         | -26.50                | 566            | 55.1         | -3.21                | 66.91                 | 2215          | 3.9                 |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
-| fast    | -15         | +20.31                | 739            | 57.4         | +2.10                | 69.16                 | 2870          | 3.9                 |
+| fast    | -15         | +12.67                | 1184           | 61.5         | +2.09                | 69.16                 | 2870          | 2.4                 |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
-| fast    | +15         | -20.00                | 750            | 57.5         | -4.16                | 63.23                 | 1451          | 1.9                 |
+| fast    | +15         | -15.37                | 976            | 59.8         | -4.17                | 63.23                 | 1451          | 1.5                 |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
 
 3. Holds at the phase edges
@@ -61,27 +61,27 @@ output node sits on AZN, and in phi2 on AUXP.
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
 | Corner  | Offset (mV) | AUXP end of phi2 | AUXP after phi1 edge | AUXP end of phi1 | AUXP after phi2 edge | AZN end of phi2 | AZN after phi1 edge | AZN end of phi1 | OUT1 phi1 | OUT1 phi2 |
 +=========+=============+==================+======================+==================+======================+=================+=====================+=================+===========+===========+
-| typical | -15         | 1967.43          | 1967.34              | 1967.33          | 1947.76              | 1207.43         | 1226.21             | 1207.50         | +4.51     | -14.74    |
+| typical | -15         | 1965.76          | 1965.65              | 1965.64          | 1958.58              | 1207.20         | 1214.28             | 1207.39         | -1.88     | -1.70     |
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
-| typical | -10         | 1714.11          | 1714.06              | 1714.05          | 1701.05              | 1207.31         | 1219.84             | 1207.44         | +2.79     | -9.34     |
+| typical | -10         | 1713.03          | 1712.94              | 1712.94          | 1708.34              | 1207.12         | 1211.86             | 1207.36         | -1.44     | -0.58     |
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
-| typical | -5          | 1460.55          | 1460.47              | 1460.47          | 1454.07              | 1207.20         | 1213.52             | 1207.37         | +0.95     | -4.04     |
+| typical | -5          | 1460.07          | 1459.88              | 1459.88          | 1457.75              | 1207.04         | 1209.55             | 1207.34         | -1.15     | +0.39     |
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
-| typical | 0           | 1206.77          | 1206.61              | 1206.61          | 1206.83              | 1207.08         | 1207.25             | 1207.31         | -0.95     | +1.24     |
+| typical | 0           | 1206.88          | 1206.58              | 1206.58          | 1206.92              | 1206.96         | 1207.26             | 1207.31         | -0.86     | +1.34     |
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
-| typical | +5          | 952.93           | 952.72               | 952.72           | 959.53               | 1206.96         | 1200.99             | 1207.25         | -2.82     | +6.54     |
+| typical | +5          | 953.62           | 953.26               | 953.26           | 956.04               | 1206.88         | 1204.96             | 1207.29         | -0.54     | +2.34     |
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
-| typical | +10         | 699.21           | 698.92               | 698.92           | 712.35               | 1206.84         | 1194.72             | 1207.19         | -4.66     | +11.85    |
+| typical | +10         | 700.48           | 700.04               | 700.04           | 705.29               | 1206.80         | 1202.64             | 1207.26         | -0.19     | +3.35     |
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
-| typical | +15         | 445.58           | 445.20               | 445.20           | 465.29               | 1206.72         | 1188.43             | 1207.13         | -6.41     | +17.22    |
+| typical | +15         | 447.43           | 446.91               | 446.91           | 454.66               | 1206.72         | 1200.30             | 1207.24         | +0.22     | +4.42     |
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
-| slow    | -15         | 1953.64          | 1953.55              | 1953.54          | 1935.77              | 1197.55         | 1214.78             | 1197.51         | +0.97     | -16.27    |
+| slow    | -15         | 1953.18          | 1953.09              | 1953.09          | 1946.49              | 1197.25         | 1203.74             | 1197.30         | -2.10     | -2.88     |
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
-| slow    | +15         | 429.73           | 429.50               | 429.51           | 447.68               | 1196.54         | 1179.43             | 1196.81         | -1.64     | +17.09    |
+| slow    | +15         | 430.32           | 429.98               | 429.98           | 436.98               | 1196.67         | 1190.57             | 1197.01         | +1.64     | +3.68     |
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
-| fast    | -15         | 1994.83          | 1994.69              | 1994.69          | 1973.19              | 1236.72         | 1257.23             | 1236.91         | +8.56     | -12.79    |
+| fast    | -15         | 1991.73          | 1991.53              | 1991.53          | 1984.07              | 1236.51         | 1244.33             | 1236.86         | -1.84     | -0.82     |
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
-| fast    | +15         | 489.64           | 489.10               | 489.13           | 511.33               | 1236.19         | 1216.80             | 1236.74         | -12.59    | +16.59    |
+| fast    | +15         | 492.93           | 492.19               | 492.23           | 500.88               | 1236.08         | 1229.42             | 1236.79         | -2.14     | +5.18     |
 +---------+-------------+------------------+----------------------+------------------+----------------------+-----------------+---------------------+-----------------+-----------+-----------+
 
 4. Terms
@@ -96,31 +96,35 @@ AUXP's change as its switch opens at the end of phi2, which is the hold
 switch's own charge. The mean excess is AUXP's average over the last
 period less its value at the end of phi2.
 
-With 10 mV or more inserted the steps give 61 to 70 fF on the output node,
-and the opening steps of every run are -0.54 to -0.05 mV.
+With 10 mV or more inserted the steps give 21 to 27 fF on the output node,
+and the opening steps of every run are -0.74 to -0.09 mV.
 
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
 | Corner  | Offset (mV) | Swing at phi2 edge (mV) | AUXP step (mV) | Node from AUXP (fF) | Swing at phi1 edge (mV) | AZN step (mV) | Node from AZN (fF) | AUXP opening step (mV) | AUXP mean excess (mV) |
 +=========+=============+=========================+================+=====================+=========================+===============+====================+========================+=======================+
-| typical | -15         | -759.8                  | -19.57         | 67.1                | +760.0                  | +18.78        | 64.4               | -0.090                 | -4.561                |
+| typical | -15         | -758.2                  | -7.06          | 23.9                | +758.6                  | +7.08         | 23.9               | -0.110                 | -1.006                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
-| typical | -10         | -506.6                  | -13.00         | 66.9                | +506.8                  | +12.53        | 64.4               | -0.050                 | -2.968                |
+| typical | -10         | -505.6                  | -4.60          | 23.3                | +505.9                  | +4.74         | 24.0               | -0.090                 | -0.612                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
-| typical | -5          | -253.1                  | -6.40          | 65.9                | +253.3                  | +6.32         | 65.0               | -0.080                 | -1.428                |
+| typical | -5          | -252.5                  | -2.13          | 21.6                | +253.0                  | +2.51         | 25.4               | -0.190                 | -0.289                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
-| typical | 0           | +0.7                    | +0.22          | none                | -0.3                    | +0.17         | none               | -0.160                 | +0.075                |
+| typical | 0           | +0.7                    | +0.34          | none                | -0.1                    | +0.30         | none               | -0.300                 | +0.018                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
-| typical | +5          | +254.5                  | +6.81          | 69.9                | -254.0                  | -5.97         | 61.1               | -0.220                 | +1.592                |
+| typical | +5          | +254.0                  | +2.78          | 28.2                | -253.3                  | -1.92         | 19.4               | -0.365                 | +0.352                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
-| typical | +10         | +508.3                  | +13.43         | 68.9                | -507.6                  | -12.12        | 62.1               | -0.292                 | +3.108                |
+| typical | +10         | +507.2                  | +5.25          | 26.6                | -506.3                  | -4.16         | 21.0               | -0.441                 | +0.684                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
-| typical | +15         | +761.9                  | +20.09         | 68.8                | -761.1                  | -18.29        | 62.5               | -0.378                 | +4.638                |
+| typical | +15         | +760.3                  | +7.75          | 26.2                | -759.3                  | -6.42         | 21.7               | -0.527                 | +1.019                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
-| slow    | -15         | -756.0                  | -17.77         | 67.2                | +756.1                  | +17.23        | 65.1               | -0.090                 | -4.460                |
+| slow    | -15         | -755.8                  | -6.60          | 24.6                | +755.9                  | +6.49         | 24.2               | -0.090                 | -1.104                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
-| slow    | +15         | +767.3                  | +18.18         | 67.7                | -766.8                  | -17.11        | 63.7               | -0.228                 | +4.369                |
+| slow    | +15         | +767.0                  | +7.00          | 25.7                | -766.3                  | -6.10         | 22.4               | -0.346                 | +0.919                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
-| fast    | -15         | -757.8                  | -21.50         | 66.9                | +758.1                  | +20.51        | 63.7               | -0.140                 | -4.559                |
+| fast    | -15         | -754.7                  | -7.46          | 22.9                | +755.2                  | +7.82         | 24.0               | -0.200                 | -0.930                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
-| fast    | +15         | +747.6                  | +22.19         | 70.1                | -746.6                  | -19.39        | 61.1               | -0.540                 | +4.882                |
+| fast    | +15         | +744.6                  | +8.65          | 26.9                | -743.1                  | -6.66         | 20.7               | -0.740                 | +1.230                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
+
+The following runs failed:
+
+- loop_nulling at typical, +5 mV: the phi2 operating point was not found
