@@ -54,7 +54,7 @@ set vddd_level = $&vddd_level
 * ----------------------------------------------------------------------------
 * The phi2 point is a fresh operating point, and which pivot threshold lets
 * Newton solve it depends on the corner (sg13_hv at ff and 85 C, ss and
-* -20 C).  The thresholds 0.01, 0.1 and 0.001 are tried in that order, and
+* -20 C).  The thresholds 0.01, 0.1, 0.001 and 0.5 are tried in that order, and
 * the first point that keeps the supply is the one the analysis below uses,
 * because it takes its own point with the same options.  The power-up keeps
 * the default, because a large threshold stalls the fast power-up transient.
@@ -66,7 +66,7 @@ alter r.xholds.razp = 1meg
 alter r.xholds.razn = 1meg
 alter vclk dc = $vddd_level
 set supply_error = 1
-foreach pivot 0.01 0.1 0.001
+foreach pivot 0.01 0.1 0.001 0.5
   if $supply_error > 1e-3
     option pivrel=$pivot
     op
