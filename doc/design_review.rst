@@ -354,7 +354,13 @@ The findings are listed in the following table.
      - The frozen nulling loop divides a main-amplifier offset by 1,500 to
        2,900, but the clocked channel divides +-15 mV by only 200 to 750.
      - major, for the figure
-     - R34_FIX
+     - The term is the charge that the nulling output node carries
+       between the holds at each phase edge, and 61 of its 68.8 fF were
+       wiring. The drawn block now places both output switches beside the
+       output cascodes, and the node carries 25.1 fF. The clocked channel
+       leaves -23.2/+17.4, -26.5/+24.5 and -15.4/+12.7 uV at typical, slow
+       and fast, against -53.6/+50.2, -76.5/+75.5 and -20.0/+20.3 uV.
+       A project row holds the clocked factor.
      - correction_factor_range at every corner, and the table of make
        correction_terms (doc/correction_terms.rst)
    * - R35
