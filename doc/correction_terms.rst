@@ -2,7 +2,7 @@ Clocked correction of a main-amplifier offset
 =============================================
 
 This page is written by ``make correction_terms`` (model/correction_terms.py) from the
-runs of commit 7f5ba24, and is not edited by hand.
+runs of commit 364f79a, 44a05b2, 7f5ba24, and is not edited by hand.
 
 1. Runs
 -------
@@ -36,7 +36,7 @@ frozen loop gain.
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
 | typical | 0           | -2.62                 | none           | none         | -0.02                | 75.35                 | 5855          | none                |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
-| typical | +5          | -9.16                 | 546            | 54.7         | failed               | failed                | failed        | failed              |
+| typical | +5          | -9.16                 | 546            | 54.7         | -0.93                | 74.09                 | 5067          | 9.3                 |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
 | typical | +10         | -15.86                | 630            | 56.0         | -2.02                | 71.96                 | 3962          | 6.3                 |
 +---------+-------------+-----------------------+----------------+--------------+----------------------+-----------------------+---------------+---------------------+
@@ -124,7 +124,3 @@ and the opening steps of every run are -0.74 to -0.09 mV.
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
 | fast    | +15         | +744.6                  | +8.65          | 26.9                | -743.1                  | -6.66         | 20.7               | -0.740                 | +1.230                |
 +---------+-------------+-------------------------+----------------+---------------------+-------------------------+---------------+--------------------+------------------------+-----------------------+
-
-The following runs failed:
-
-- loop_nulling at typical, +5 mV: the phi2 operating point was not found
