@@ -15,7 +15,7 @@ import math
 import sys
 from pathlib import Path
 
-from model.hold_table import FIGURE_LINE, LogError, listed
+from model.hold_table import LogError, listed, parse_figures, read_commit
 
 CASES = [("typical", offset) for offset in (-15, -10, -5, 0, 5, 10, 15)]
 CASES += [("slow", -15), ("slow", 15), ("fast", -15), ("fast", 15)]
@@ -54,23 +54,8 @@ def offset_label(offset_mv):
 
 def read_run(path, kind):
     """Figures of one run, with 'failure' for a run that gave no result."""
-    path = Path(path)
-    if not path.is_file():
-        raise LogError(f"{path}: no log")
-    text = path.read_text(errors="replace")
     names = CLOCKED if kind == "clocked" else FROZEN
-
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise LogError(f"{path}: {match.group(1)} is not a number ({match.group(2)})")
-            if not math.isfinite(value):
-                raise LogError(f"{path}: {match.group(1)} is not finite")
-            figures[match.group(1)] = value
+    text, figures = parse_figures(path, names)
 
     reasons = [message for message in FAILURES[kind] if message in text]
     reasons += [line.strip() for line in text.splitlines() if "Timestep too small" in line][:1]
@@ -83,16 +68,6 @@ def read_run(path, kind):
     if reasons:
         figures["failure"] = "; ".join(reasons)
     return figures
-
-
-def read_commit(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LogError(f"{path}: no commit")
-    commit = path.read_text().strip()
-    if not commit or len(commit.split()) != 1:
-        raise LogError(f"{path}: no commit")
-    return commit
 
 
 # ----------------------------------------------------------------------------

@@ -44,12 +44,9 @@ def read_log(path, bench):
     return read_figures(path, FIGURES[bench], REQUIRED[bench], FAILURES[bench])
 
 
-def read_figures(path, names, required, failures):
-    """Figures named in names, with 'failure' when a failure message is found.
-
-    A log that holds neither the required figure nor a failure message, or a
-    figure that is not a finite number, raises LogError.
-    """
+def parse_figures(path, names):
+    """Text of a log and the figures named in names; a figure that is not a
+    finite number raises LogError."""
     path = Path(path)
     if not path.is_file():
         raise LogError(f"{path}: no log")
@@ -66,7 +63,27 @@ def read_figures(path, names, required, failures):
             if value != value or value in (float("inf"), float("-inf")):
                 raise LogError(f"{path}: {match.group(1)} is not finite")
             figures[match.group(1)] = value
+    return text, figures
 
+
+def read_commit(path):
+    """Commit that a run's .commit file names."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogError(f"{path}: no commit")
+    commit = path.read_text().strip()
+    if not commit or len(commit.split()) != 1:
+        raise LogError(f"{path}: no commit")
+    return commit
+
+
+def read_figures(path, names, required, failures):
+    """Figures named in names, with 'failure' when a failure message is found.
+
+    A log that holds neither the required figure nor a failure message, or a
+    figure that is not a finite number, raises LogError.
+    """
+    text, figures = parse_figures(path, names)
     messages = [message for message in failures if message in text]
     messages += [line.strip() for line in text.splitlines() if "Timestep too small" in line][:1]
     if messages:

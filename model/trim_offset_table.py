@@ -15,7 +15,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from model.hold_table import LogError, listed, read_figures
+from model.hold_table import LogError, listed, read_commit, read_figures
 
 OFFSETS = [
     ("typical", 15), ("typical", -15),
@@ -79,16 +79,6 @@ def row(kind, corner, case, figures):
             cell(figures, "gain_db", 2), cell(figures, "auxp_change_mv", 2),
             cell(figures, "auxn_change_mv", 2),
             "miss" if reasons else "meets"], reasons
-
-
-def read_commit(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LogError(f"{path}: no commit")
-    commit = path.read_text().strip()
-    if not commit or len(commit.split()) != 1:
-        raise LogError(f"{path}: no commit")
-    return commit
 
 
 def rows(folder, samples):
