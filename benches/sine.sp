@@ -10,10 +10,10 @@ sine: 100 uV, 100 Hz input into the sampling load
 * ----------------------------------------------------------------------------
 *  Sources
 * ----------------------------------------------------------------------------
-Vdd     vdd_source  0 dc {vdd} pwl(0 0 10u {vdd})
-Rdd     vdd_source  vdd 1
-Vddd    vddd_source 0 dc {vddd} pwl(0 0 10u {vddd})
-Rddd    vddd_source vddd 1
+* A single 10 us ramp stopped at 0.65 us with the re-routed nulling
+* amplifier (design notes 10.8), so the supplies rise in 20 steps, as in
+* the sweep deck.
+Xsupply vdd vddd 0 segmented_supplies
 Xref    vmid vref 0 bench_references powerup=1
 Xclk    nclk 0 nulling_clock
 
