@@ -399,9 +399,9 @@ both strings. The derivation and its assumptions are given in the model's
 source. The residual offset is the budget of the architecture with the
 model's CTAZ term for 15 mV of main-amplifier offset, three sigma.
 
-The model's figures are listed in the following table (signoff sim
-signoff/readout.toml model at commit cd058af, each corner, schematic blocks
-with the nulling amplifier extracted).
+The model's figures are listed in the following table (model bench of the
+CI run of ae05b67, each corner, schematic blocks with the nulling amplifier
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -421,7 +421,7 @@ with the nulling amplifier extracted).
    * - Model less transistors (dB, limit +-0.3)
      - -0.0003
      - -0.0007
-     - 0.0000
+     - 0.0001
    * - Model less the ideal 2020 (dB)
      - -0.080
      - -0.078
@@ -439,33 +439,34 @@ with the nulling amplifier extracted).
      - 50.8
      - 50.0
    * - Nulling amplifier DC gain (dB), pole (Hz)
-     - 98.7, 13.2
-     - 98.9, 10.8
-     - 98.4, 16.2
+     - 97.2, 15.9
+     - 97.5, 13.0
+     - 96.9, 19.7
    * - Nulling loop DC gain (dB)
-     - 64.6
-     - 64.8
-     - 64.4
+     - 63.1
+     - 63.4
+     - 62.9
    * - Noise bandwidth of the phi1 and phi2 loops (kHz)
-     - 26.6, 35.5
-     - 23.0, 29.7
-     - 30.8, 43.2
+     - 30.5, 27.0
+     - 30.3, 23.7
+     - 30.5, 30.9
    * - Folding factor on the nulling amplifier's white noise
-     - 2.34
-     - 2.18
-     - 2.52
+     - 2.47
+     - 2.44
+     - 2.50
    * - Average input noise, 1 Hz to 1 kHz (nV/rtHz)
-     - 179.7
-     - 170.8
-     - 193.3
+     - 185.5
+     - 182.4
+     - 191.1
    * - Temperature resolution in 1 kHz (mK rms, stretch limit 1.5)
-     - 0.72
-     - 0.68
-     - 0.77
+     - 0.74
+     - 0.73
+     - 0.76
    * - Residual offset, three sigma (uV)
-     - 117.9
-     - 117.7
-     - 118.0
+     - 119.5
+     - 119.3
+     - 119.7
+
 
 The resolution is the rms input noise from 1 Hz to 1 kHz over 7.92 mV/K.
 Two longer records use the model outside CI: ``make linearity`` writes the
@@ -476,18 +477,19 @@ trim-sweep`` the trim residual at every DAC code (doc/trim_sweep.rst).
 =======================
 
 Every transient bench finishes at every corner that its row names and in all
-ten mismatch samples, and every row of the specification that has a bench is
-met, with the nulling amplifier simulated from its extracted layout (CI run
-of commit f32efba, SIGNOFF PASS for both configurations). The stretch limit of +-100 uV on the offset is met by all
-ten samples. The drawn nulling amplifier passes DRC and LVS, and its own
-configuration signs off.
+ten mismatch samples, and every row of the specification and of the project
+is met, with the nulling amplifier simulated from its extracted layout (CI
+run of commit ae05b67, SIGNOFF PASS for both configurations). The stretch
+limit of +-100 uV on the offset is met by all ten samples. The drawn nulling
+amplifier passes DRC and LVS, and its own configuration signs off.
 
 The benches, their analyses and the figures that they print are listed in
 the architecture of the channel and in signoff/readout.toml. Every row that is
 not met yet, and every part of the specification not built yet, is listed in
-signoff/pending with its reason. The CPU budgets of the runs and the
-35-minute budget of the whole CI run are met (1503 s in the CI run of
-f32efba). Outside CI, three power-up transients at the crossings stop (make
+signoff/pending with its reason. The whole CI run took 1994 s (CI run of
+ae05b67) against the 30 minutes aimed at, on a machine that ran the same
+trim about 40 % slower than for the 1503 s of f32efba (README, section
+CI run). Outside CI, three power-up transients at the crossings stop (make
 crossings at 3bd187f), and the nulling loop's gain at the ends of the
 correction range is under 60 dB at three ff crossings (signoff sim at
 3bd187f). Both are described in doc/crossings.rst and design notes 8.2, 8.3
