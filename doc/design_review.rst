@@ -317,8 +317,9 @@ The findings are listed in the following table.
      - not covered yet (review_supply_crossings on the pending list)
    * - R30
      - The noise bench folded the whole frozen spectrum by sqrt(2), while
-       the model folds the nulling amplifier's white noise by about 2.3,
-       so the row's margin rested on an unstated basis.
+       the model folds the nulling amplifier's white noise by about 2.3
+       (signoff sim model at cd058af), so the row's margin rested on an
+       unstated basis.
      - major, for the figure
      - The frozen .noise run is split by device. The nulling amplifier's
        white floor is folded by the model's factor at the corner and its
@@ -352,14 +353,17 @@ The findings are listed in the following table.
      - flow_violations
    * - R34
      - The frozen nulling loop divides a main-amplifier offset by 1,500 to
-       2,900, but the clocked channel divides +-15 mV by only 200 to 750.
+       2,900, but the clocked channel divides +-15 mV by only 200 to 750
+       (CI run of 389fe5c).
      - major, for the figure
      - The term is the charge that the nulling output node carries
        between the holds at each phase edge, and 61 of its 68.8 fF were
        wiring. The drawn block now places both output switches beside the
-       output cascodes, and the node carries 25.1 fF. The clocked channel
-       leaves -23.2/+17.4, -26.5/+24.5 and -15.4/+12.7 uV at typical, slow
-       and fast, against -53.6/+50.2, -76.5/+75.5 and -20.0/+20.3 uV.
+       output cascodes, and the node carries 25.1 fF (.ac into the node of
+       the extracted cell at 7f5ba24). The clocked channel leaves
+       -23.2/+17.4, -26.5/+24.5 and -15.4/+12.7 uV at typical, slow and fast
+       (CI run of ae05b67), against -53.6/+50.2, -76.5/+75.5 and
+       -20.0/+20.3 uV (CI run of f32efba).
        A project row holds the clocked factor.
      - correction_factor_range at every corner, and the table of make
        correction_terms (doc/correction_terms.rst)
