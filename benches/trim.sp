@@ -11,7 +11,7 @@ trim: whole channel with the trim search in co-simulation
 * ----------------------------------------------------------------------------
 *  Channel
 * ----------------------------------------------------------------------------
-Xchan vdd vddd 0 act blind out vmid vref nclk rst_n null freeze code0 code1
+Xchan vdd vddd 0 act blind out vmid vref nclk rst_n nulling freeze code0 code1
 +     code2 code3 code4 code5 code6 search cmp_en strobe cmp azp azn auxp auxn
 +     readout
 .include benches/trim_measure.inc

@@ -16,7 +16,7 @@ trim_offset: trim search with an inserted main-amplifier offset
 * ----------------------------------------------------------------------------
 *  Channel
 * ----------------------------------------------------------------------------
-Xchan vdd vddd 0 act blind out vmid vref nclk rst_n null freeze code0 code1
+Xchan vdd vddd 0 act blind out vmid vref nclk rst_n nulling freeze code0 code1
 +     code2 code3 code4 code5 code6 search cmp_en strobe cmp azp azn auxp auxn
 +     readout_offset
 .include benches/trim_measure.inc
