@@ -24,7 +24,7 @@ Xguard  0 step_guard
 Xact    act   0 detector_string powerup=1
 Xblind  blind 0 detector_string powerup=1
 
-Rnull   0 null   1k
+Rnull   0 nulling 1k
 Rfreeze 0 freeze 1k
 Vrst    rst_source 0 pwl(0 0 200u 0 200.005u {vddd})
 Rrst    rst_source rst_n 1k
@@ -32,7 +32,7 @@ Rrst    rst_source rst_n 1k
 * ----------------------------------------------------------------------------
 *  First stage, second stage and load
 * ----------------------------------------------------------------------------
-Xstage vdd vddd 0 act blind out vmid nclk rst_n null freeze azp azn auxp auxn out1
+Xstage vdd vddd 0 act blind out vmid nclk rst_n nulling freeze azp azn auxp auxn out1
 +      offset_stage
 Xload  out vmid nclk 0 sampling_load
 

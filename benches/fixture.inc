@@ -71,10 +71,10 @@ XCs    sample vss    cap_cmim w=36.5u l=36.5u
 * ----------------------------------------------------------------------------
 .include benches/nulling_clock.inc
 
-* Code 64 loaded, with search, cmp_en, strobe, null and freeze low, each
+* Code 64 loaded, with search, cmp_en, strobe, nulling and freeze low, each
 * through 1 k.
 .subckt code_64 vddd vss code0 code1 code2 code3 code4 code5 code6 search cmp_en strobe
-+ null freeze
++ nulling freeze
 R0  vss  code0  1k
 R1  vss  code1  1k
 R2  vss  code2  1k
@@ -85,7 +85,7 @@ R6  vddd code6  1k
 R7  vss  search 1k
 R8  vss  cmp_en 1k
 R9  vss  strobe 1k
-R10 vss  null   1k
+R10 vss  nulling 1k
 R11 vss  freeze 1k
 .ends code_64
 

@@ -46,13 +46,13 @@ Razn  azn_source azn 1T noisy=0
 * the nulling loop can be judged at the ends of its correction range.
 .param vos_mv = 0
 
-.subckt first_stage vdd vddd vss act blind out vmid vref nclk rst_n null freeze
+.subckt first_stage vdd vddd vss act blind out vmid vref nclk rst_n nulling freeze
 + code0 code1 code2 code3 code4 code5 code6 search azp azn
 + out1 fb fb_gate auxp_drive auxp_gate sum2 gate2 ib_cmp cmp_diode
 
 * bias and clock
 Xbias   vdd vss ib_main ib_null ib_stage2 ib_dac ib_cmp vaux bias
-Xclock  vdd vddd vss nclk freeze rst_n null phi1 phi1b phi2 phi2b rst sel_act sel_tap
+Xclock  vdd vddd vss nclk freeze rst_n nulling phi1 phi1b phi2 phi2b rst sel_act sel_tap
 +       clock_phases
 XMcmp   cmp_diode cmp_diode vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u
 

@@ -17,12 +17,12 @@ Xholds  azp azn 0 frozen_holds
 
 Xact    act   0 detector_string powerup=1
 Xblind  blind 0 detector_string powerup=1
-Xcode   vddd 0 c0 c1 c2 c3 c4 c5 c6 search cmp_en strobe null freeze code_64
+Xcode   vddd 0 c0 c1 c2 c3 c4 c5 c6 search cmp_en strobe nulling freeze code_64
 
 * ----------------------------------------------------------------------------
 *  First stage and loop break
 * ----------------------------------------------------------------------------
-Xstage  vdd vddd 0 act blind out vmid vref nclk rst_n null freeze c0 c1 c2 c3 c4 c5 c6
+Xstage  vdd vddd 0 act blind out vmid vref nclk rst_n nulling freeze c0 c1 c2 c3 c4 c5 c6
 +       search azp azn out1 fb fb auxp_drive auxp_gate sum2 sum2 ib_cmp ib_cmp
 +       first_stage
 

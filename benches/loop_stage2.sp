@@ -17,14 +17,14 @@ Xholds  azp azn 0 frozen_holds
 
 Xact    act   0 detector_string powerup=1
 Xblind  blind 0 detector_string powerup=1
-Xcode   vddd 0 c0 c1 c2 c3 c4 c5 c6 search cmp_en strobe null freeze code_64
+Xcode   vddd 0 c0 c1 c2 c3 c4 c5 c6 search cmp_en strobe nulling freeze code_64
 
 * ----------------------------------------------------------------------------
 *  Channel and loop break
 * ----------------------------------------------------------------------------
 * The trim comparator takes the bias block's output here, so the fixture's
 * stand-in diode is grounded.
-Xstage  vdd vddd 0 act blind out vmid vref nclk rst_n null freeze c0 c1 c2 c3 c4 c5 c6
+Xstage  vdd vddd 0 act blind out vmid vref nclk rst_n nulling freeze c0 c1 c2 c3 c4 c5 c6
 +       search azp azn out1 fb fb auxp auxp sum2 gate2 ib_cmp 0 first_stage
 Xcmp    vdd vddd 0 out vmid cmp_en strobe cmp ib_cmp trim_comparator
 

@@ -10,12 +10,12 @@
 * the node before the source, so it sees the inserted value as main-amplifier
 * offset.  The DAC and the trim comparator are left out: at code 64 the tap is
 * BLIND itself, and the DAC holds most of the channel's equations.
-.subckt offset_stage vdd vddd vss act blind out vmid nclk rst_n null freeze
+.subckt offset_stage vdd vddd vss act blind out vmid nclk rst_n nulling freeze
 + azp azn auxp auxn out1
 
 * bias and clock
 Xbias   vdd vss ib_main ib_null ib_stage2 ib_dac ib_cmp vaux bias
-Xclock  vdd vddd vss nclk freeze rst_n null phi1 phi1b phi2 phi2b rst sel_act sel_tap
+Xclock  vdd vddd vss nclk freeze rst_n nulling phi1 phi1b phi2 phi2b rst sel_act sel_tap
 +       clock_phases
 XMdac   ib_dac ib_dac vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u
 XMcmp   ib_cmp ib_cmp vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u

@@ -29,14 +29,14 @@ Xact    act_string 0 detector_string powerup=1
 Ein     act act_string vin 0 1
 Xblind  blind 0 detector_string powerup=1
 
-Xcode   vddd 0 c0 c1 c2 c3 c4 c5 c6 search cmp_en strobe null freeze code_64
+Xcode   vddd 0 c0 c1 c2 c3 c4 c5 c6 search cmp_en strobe nulling freeze code_64
 Vrst    rst_source 0 pwl(0 0 200u 0 200.005u {vddd})
 Rrst    rst_source rst_n 1k
 
 * ----------------------------------------------------------------------------
 *  Channel and load
 * ----------------------------------------------------------------------------
-Xchan vdd vddd 0 act blind out vmid vref nclk rst_n null freeze c0 c1 c2 c3 c4 c5 c6
+Xchan vdd vddd 0 act blind out vmid vref nclk rst_n nulling freeze c0 c1 c2 c3 c4 c5 c6
 +     search cmp_en strobe cmp azp azn auxp auxn readout
 Xload out vmid nclk 0 sampling_load
 

@@ -58,9 +58,6 @@ Aout  [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cmp_en d_strobe
 +      o_search o_busy o_done o_null o_freeze] trim_sar_out
 
 * standard-cell output resistance
-* The null output is on a net of the logic's own port name.  ngspice keeps
-* every node named null global, so a net of that name would reach a port of
-* that name by name, whatever its position in the instance.
 Rcode6  o_code6  code6  1k
 Rcode5  o_code5  code5  1k
 Rcode4  o_code4  code4  1k

@@ -4,16 +4,16 @@
 * Wire loads are estimated at 0.1 fF per um of route, from the floorplan
 * distance given beside each capacitor.
 
-.subckt clock_phases vdd vddd vss clk freeze rst_n null phi1 phi1b phi2 phi2b
+.subckt clock_phases vdd vddd vss clk freeze rst_n nulling phi1 phi1b phi2 phi2b
 + rst sel_act sel_tap
 
 * --------------------------------------------------------------------------
 *  Level shifters
 * --------------------------------------------------------------------------
-XLSC      vdd  vddd vss clk    clk_s  clk_sb  level_shifter
-XLSF      vdd  vddd vss freeze frz_s  frz_sb  level_shifter
-XLSR      vdd  vddd vss rst_n  run_s  run_sb  level_shifter
-XLSN      vdd  vddd vss null   null_s null_sb level_shifter
+XLSC      vdd  vddd vss clk     clk_s  clk_sb  level_shifter
+XLSF      vdd  vddd vss freeze  frz_s  frz_sb  level_shifter
+XLSR      vdd  vddd vss rst_n   run_s  run_sb  level_shifter
+XLSN      vdd  vddd vss nulling null_s null_sb level_shifter
 
 * reset and input-select controls
 XPRS      rst       run_s     vdd       vdd       sg13_hv_pmos w=1u   l=0.4u  as=0.5p  ad=0.5p  ps=3u   pd=3u    $ four reset gates and 300 um

@@ -172,12 +172,15 @@ XPT   tap  sel_act inp  vdd sg13_hv_pmos w=4u l=0.4u  as=2p ad=2p ps=9u pd=9u   
 * ----------------------------------------------------------------------------
 *  Channel
 * ----------------------------------------------------------------------------
-.subckt readout vdd vddd vss act blind out vmid vref nclk rst_n null freeze
+* ngspice makes every node named null global, so a port of that name is
+* joined by name and never to its instance's net.  The null control port is
+* named nulling for that reason.
+.subckt readout vdd vddd vss act blind out vmid vref nclk rst_n nulling freeze
 + code0 code1 code2 code3 code4 code5 code6 search cmp_en strobe cmp azp azn auxp auxn
 
 * bias and clock
 Xbias   vdd vss ib_main ib_null ib_stage2 ib_dac ib_cmp vaux bias
-Xclock  vdd vddd vss nclk freeze rst_n null phi1 phi1b phi2 phi2b rst sel_act sel_tap
+Xclock  vdd vddd vss nclk freeze rst_n nulling phi1 phi1b phi2 phi2b rst sel_act sel_tap
 +       clock_phases
 
 * pedestal DAC in series with the blind input

@@ -374,6 +374,12 @@ The findings are listed in the following table.
      - minor, until explained
      - Not examined yet.
      - not covered yet (review_hold_node_diffusion on the pending list)
+   * - R36
+     - The null control port was named null, which ngspice keeps global, so
+       on a net of another name the input stayed on TAP.
+     - major
+     - The port is named nulling.
+     - residual_null_net_typical (design notes 11.1)
 
 
 

@@ -57,7 +57,7 @@ Xnull   vdd 0 null_inp cm null_out null_auxn azp azn 0 phi1b phi2 0 vaux ib_null
 * ----------------------------------------------------------------------------
 Xdac    vdd vddd 0 cm tap_dac vref code0 code1 code2 code3 code4 code5 code6 search
 +       ib_dac pedestal_dac
-Xcode   vddd 0 code0 code1 code2 code3 code4 code5 code6 search cmp_en strobe null
+Xcode   vddd 0 code0 code1 code2 code3 code4 code5 code6 search cmp_en strobe nulling
 +       freeze code_64
 Vsel    sel_tap 0 {vdd}
 Xsel    cm tap_dac tap_inp 0 sel_tap vdd 0 input_select
