@@ -373,6 +373,13 @@ every rule group (main, density, extra and antenna rules), and its markers
 count in the flow's violations with the router's. The slack figures are
 extracted before the fill.
 
+In ngspice the logic runs through its d_cosim wrapper (rtl/trim_sar_cosim.sv)
+under Icarus. The wrapper's inputs must come from an adc_bridge with a single
+threshold (in_low = in_high = VDDD/2). With two thresholds every edge passes
+through X, which Verilog counts as a second rising edge, and the search runs
+at twice the clock. The logic's nulling output drives the channel's nulling
+port.
+
 10. Channel model
 =================
 

@@ -253,7 +253,7 @@ group ended 1907 s after it started.
 | cells/ | one SPICE subcircuit file for each block, `readout.spice` on top, and the planted circuit fault in `cells/faults/` |
 | layout/ | Magic script of the drawn nulling amplifier, its picture script and the planted layout fault |
 | benches/ | ngspice decks, one for each locked row's bench, with the shared parts `fixture.inc`, `loop_fixture.inc`, `phi2_point.inc`, `trim_stimulus.inc`, `trim_measure.inc` and the generated `nulling_clock.inc`; `benches/model/` holds the model's block decks; `trim_offset.sp` and the generator of its bench copy of the top level (`make_offset_top.py`, written to `build/readout_offset.spice`) |
-| rtl/ | `trim_sar` and its d_cosim wrapper |
+| rtl/ | `trim_sar` and its d_cosim wrapper, whose inputs must come from an adc_bridge with a single threshold (in_low = in_high = VDDD/2), or the search runs at twice the clock (datasheet section 9) |
 | tb/ | Icarus bench and reset test of `trim_sar`, their run script and the planted logic fault |
 | flow/ | OpenROAD-flow-scripts settings, SDC, slack script, the kit fill driver and run script of `trim_sar` |
 | model/ | Python measurement code (sine fit, gain deviation, hold-start, trim-offset and correction tables, flow figures, run cost, datasheet and noise tables), the channel model, its bench, the noise bench and its records |
