@@ -486,17 +486,17 @@ trim-sweep`` the trim residual at every DAC code (doc/trim_sweep.rst).
 Every transient bench finishes at every corner that its row names and in all
 ten mismatch samples, and every row of the specification and of the project
 is met, with the nulling amplifier simulated from its extracted layout (CI
-run of commit ae05b67, SIGNOFF PASS for both configurations). The stretch
+run of commit 26d366e, SIGNOFF PASS for both configurations). The stretch
 limit of +-100 uV on the offset is met by all ten samples. The drawn nulling
 amplifier passes DRC and LVS, and its own configuration signs off.
 
 The benches, their analyses and the figures that they print are listed in
 the architecture of the channel and in signoff/readout.toml. Every row that is
 not met yet, and every part of the specification not built yet, is listed in
-signoff/pending with its reason. The whole CI run took 1994 s (CI run of
-ae05b67) against the 30 minutes aimed at, on a machine that ran the same
-trim about 40 % slower than for the 1503 s of f32efba (README, section
-CI run). Outside CI, three power-up transients at the crossings stop (make
+signoff/pending with its reason. The whole CI run took 4196 s (CI run of
+26d366e) against the 30 minutes aimed at, on a machine that ran each bench
+about twice as long as for the 1994 s of ae05b67 with the same figures
+(README, section CI run). Outside CI, three power-up transients at the crossings stop (make
 crossings at 3bd187f), and the nulling loop's gain at the ends of the
 correction range is under 60 dB at three ff crossings (signoff sim at
 3bd187f). Both are described in doc/crossings.rst and design notes 8.2, 8.3
