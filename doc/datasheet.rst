@@ -491,13 +491,13 @@ limit of +-100 uV on the offset is met by all ten samples. The drawn nulling
 amplifier passes DRC and LVS, and its own configuration signs off.
 
 The benches, their analyses and the figures that they print are listed in
-the architecture of the channel and in signoff/readout.toml. Every row that is
-not met yet, and every part of the specification not built yet, is listed in
-signoff/pending with its reason. The whole CI run took 4196 s (CI run of
+the architecture of the channel and in signoff/readout.toml. Every row that
+is not met yet, and every part of the specification not built yet, is listed
+in signoff/pending with its reason. The whole CI run took 4196 s (CI run of
 26d366e) against the 30 minutes aimed at, on a machine that ran each bench
 about twice as long as for the 1994 s of ae05b67 with the same figures
-(README, section CI run). Outside CI, three power-up transients at the crossings stop (make
-crossings at 3bd187f), and the nulling loop's gain at the ends of the
-correction range is under 60 dB at three ff crossings (signoff sim at
-3bd187f). Both are described in doc/crossings.rst and design notes 8.2, 8.3
-and 8.9.
+(README, section CI run). Outside CI, three power-up transients at the
+crossings stop (make crossings at 3bd187f), and the nulling loop's gain at
+the ends of the correction range is under 60 dB at three ff crossings
+(signoff sim at 3bd187f). Both are described in doc/crossings.rst and design
+notes 8.2, 8.3 and 8.9.

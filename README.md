@@ -213,14 +213,15 @@ extraction, its spec row and the planted layout fault) and
 signoff/readout.toml (35 of 35 spec items in 4040 s, the three planted
 faults in 90 s). The 30-minute aim is missed, and the case is on the
 pending list (ci_wall_budget). Later commits change only documents, the
-generated tables, the pending list and the trim bench's time-out.
+generated tables, the pending list and comments of signoff/readout.toml.
 
 Every figure of the results table equals, to the digits printed, that of the
 CI run of ae05b67 (1994 s), and the trim runs' Newton iterations span the
 same range, but each run took about twice the time. The trim at typical with
 +18 mV took 790 s of wall time alone on the machine the same day (signoff
-sim), against 1355 s in the CI run, so the time is the machine's and its
-load's, not the design's.
+sim on 6d45267 with the port renamed), against 1355 s in the CI run, so the
+time is the machine's and its load's, not the design's. The longest trim of
+the CI run (1400 s) used 78 % of the trim bench's 30-minute time-out.
 
 Each ngspice run has one thread, and up to eight ran at once. The times
 below are the wall times of the runs in that CI run. The trim budget is
@@ -240,8 +241,8 @@ machine and its load (design notes 8.1).
 | flow | 1 | 551 s | none |
 
 signoff starts the runs in the order of the specification's rows, then the
-project's rows. The sine started 1049 s into the spec group, and the spec
-group ended 1907 s after it started.
+project's rows. The sine started 2106 s into the spec group, and the last
+run of the spec group ended 4035 s after the first started.
 
 ## Layout of the repository
 
